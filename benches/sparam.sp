@@ -2,7 +2,11 @@
 .include ../ip/coil.spice
 .include ../ip/hoatwin.spice
 
-vdd vdd 0 {vdd}
+* supply feed, 1 nH and 0.2 ohm in the supply crossing run
+.param lfeed=1p rfeed=1m
+vdd supply 0 {vdd}
+lfeed supply feed {lfeed}
+rfeed feed vdd {rfeed}
 iref vdd iref 250u
 xdut p1 p2 vdd 0 iref hoatwin
 

@@ -1,14 +1,14 @@
 * dual-resonance load, on-core part
 .subckt hoatwin_load coll notch rfout vdd gnd
 
-* parallel tank capacitor, with lp and the q2 output capacitance
-xcp coll vdd cap_cmim w=25.8u l=25.8u
+* parallel tank capacitor, 0.69 pF, the rest of the tank is q2 and cout into 50 ohm
+xcp coll vdd cap_cmim w=21.4u l=21.4u
 
-* notch branch capacitor, with l1 at 3.6 GHz
-xc1 notch vdd cap_cmim w=23.2u l=23.2u
+* notch branch capacitor, 0.685 pF, small against l1 to lower the branch loss at 5.25 GHz
+xc1 notch vdd cap_cmim w=21.3u l=21.3u
 
-* output dc block
-xcout coll rfout cap_cmim w=44.6u l=44.6u
+* output dc block, 3 pF
+xcout coll rfout cap_cmim w=44.7u l=44.7u
 
 * supply decoupling where lp and c1 return, so supply wiring does not detune the load
 xcdec_1 vdd gnd cap_cmim w=81.6u l=81.6u

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. They worked concrete cases by hand against the
+npn13G2, rppd and MIM model cards, without circuit simulation, and reported
+faults with a failing case. A second reading of the plan added case S1. The
+plan was fixed for every finding and no limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The 5.25 GHz gain estimate assumed a lossless output transformer. With
+       Q = 10 coils the load tank is about 155 ohm at 5.25 GHz and the
+       collector sees only about 38 ohm with the 50 ohm load, so the plan's
+       fT,eff of 20 GHz gave about 8 dB at tt and 6.3 dB at slow_hot.
+     - high
+     - Gain taken as 2 (fT,eff/f) Rcoll/(Rs + Rin) and fT,eff raised, with
+       slow_hot as the design point. In simulation Cbe went from the planned
+       0.9 pF to 0.24 pF and L1 from 2.4 to 3.0 nH, with the tanks retuned
+       around the coil leads.
+     - sparam and concurrent at all five corners; rows s21_5g25,
+       s21_5g25_mismatch, function
+   * - R2
+     - A cubic fitted to the DC law has g3 > 0, so a 5.25 GHz blocker only
+       expands the 2.44 GHz gain and a search for 1 dB compression finds
+       nothing, which would void the model rows.
+     - medium
+     - g3 and its sign come from a two-tone transient of the transistor core.
+       The blocker figure is the power that moves the gain by 1 dB either way,
+       printed with its direction, and the top of the sweep is printed as a
+       bound. S21 errors are printed first.
+     - not built yet: the model bench and its unit tests are on the pending
+       list
+   * - R3
+     - A signed S21 difference prints -2.5 dB for a model 2.5 dB low, which
+       meets a lone maximum of 1 dB.
+     - medium
+     - The model bench prints the magnitude of the difference.
+     - not built yet: pending with the model bench (unit test of a model 2 dB
+       low and 2 dB high)
+   * - R4
+     - Lp, Cp and C1 return to vdd. With 1 nH of supply wiring the upper peak
+       moved to 4.4 GHz and the notch to 3.3 GHz in the plan's arithmetic.
+     - medium
+     - Cdec of 40 pF (cap_cmim) from vdd to gnd in hoatwin_load, where Lp and
+       C1 return.
+     - sparam with the supply fed through 1 nH and 0.2 ohm (make crossings)
+   * - R5
+     - The headroom table used Vbe = 0.88 V. The card gives 0.77 V at 0.25 mA
+       per Nx = 4 instance, so a 0.8 vdd divider leaves Q2 at 1.06 V at
+       fast_hot, and beta of 280 to 440 at slow_hot droops vb2 by 15 to 30 mV.
+     - low
+     - Divider tap chosen in simulation near 0.76 vdd so that both VCE
+       windows hold at every corner.
+     - op at all five corners (Vbe, VCE, VCB, vb2)
+   * - R6
+     - Self-heating puts Ic1 1 to 3% below N IREF, not above it, and a single
+       Qref instance gives 6.5 to 10% sigma on Ic1 with the kit's per-instance
+       area mismatch.
+     - low
+     - Qref of four instances, Q1 of 20, and 1 dB of the tt margin held for
+       mismatch.
+     - rows s21_2g44_mismatch and s21_5g25_mismatch; op with 10 samples
+   * - R7
+     - A target of mu >= 1.1 cannot be met, because Cp shunts the collector
+       at 20 GHz and mu <= 1/abs(S22).
+     - low
+     - Target mu > 1 at every corner. The bench prints the frequency of the
+       lowest mu and 1/abs(S22) there.
+     - sparam at all corners; unit test of mu on a nearly lossless reciprocal
+       two-port
+   * - R8
+     - The cascode and load add about 0.6 dB of NF at 5.25 GHz through the
+       L1-C1 loss, and Q1 of Nx = 1 units reaches 6.6 dB at slow_hot in one
+       estimate.
+     - low
+     - Budget corrected and Q1 built of Nx = 4 instances.
+     - noise at every corner, with the share of the largest noise sources
+   * - R9
+     - The IIP3 estimate of -11.5 dBm scales with VT and loses about 2 dB at
+       -40 C.
+     - low
+     - IIP3 is stated per corner.
+     - not built yet: pending with the model bench
+   * - R10
+     - The concurrent transient needs a step of at most 4 ps and at least
+       45,000 points, and its time per corner was never measured.
+     - low
+     - Step limit set in the bench and its time measured per corner.
+     - concurrent at all five corners; times in the datasheet notes
+   * - S1
+     - Series inductance and resistance of the coil wiring were in no
+       netlist, so rows could pass on mistuned tanks. A 60 um emitter lead and
+       its return add about 0.1 nH to Le, and their DC drop, which Qref does
+       not see, lowers Ic1.
+     - high
+     - Every coil carries its two leads as series R and L from their
+       dimensions (TopMetal2, flat-bar partial inductance) in the netlist that
+       every row simulates, the tanks are tuned with them, and the Qref
+       emitter carries 20 times the DC resistance of the emitter return.
+     - every bench; the lead dimensions are estimates until the core is drawn
