@@ -1,35 +1,39 @@
-* cascode base divider, 25 equal rppd segments
+* cascode base divider, 26 equal rppd segments, 7.96 kohm
 .subckt hoatwin_cbias vdd vb2 gnd
 
+* the tap at 20 of 26 (0.769 vdd) centres vb2 between the q1 vce floor at slow_cold and
+* the q2 vce floor at slow_hot, where the q2 base current pulls vb2 down by about 20 mV
+
 * top, 6 segments
-xrtop_1 vdd t1 gnd rppd w=2u l=2.2u
-xrtop_2 t1 t2 gnd rppd w=2u l=2.2u
-xrtop_3 t2 t3 gnd rppd w=2u l=2.2u
-xrtop_4 t3 t4 gnd rppd w=2u l=2.2u
-xrtop_5 t4 t5 gnd rppd w=2u l=2.2u
-xrtop_6 t5 vb2 gnd rppd w=2u l=2.2u
+xrtop_1 vdd t1 gnd rppd w=2u l=2.1u
+xrtop_2 t1 t2 gnd rppd w=2u l=2.1u
+xrtop_3 t2 t3 gnd rppd w=2u l=2.1u
+xrtop_4 t3 t4 gnd rppd w=2u l=2.1u
+xrtop_5 t4 t5 gnd rppd w=2u l=2.1u
+xrtop_6 t5 vb2 gnd rppd w=2u l=2.1u
 
-* bottom, 19 segments
-xrbot_01 vb2 b01 gnd rppd w=2u l=2.2u
-xrbot_02 b01 b02 gnd rppd w=2u l=2.2u
-xrbot_03 b02 b03 gnd rppd w=2u l=2.2u
-xrbot_04 b03 b04 gnd rppd w=2u l=2.2u
-xrbot_05 b04 b05 gnd rppd w=2u l=2.2u
-xrbot_06 b05 b06 gnd rppd w=2u l=2.2u
-xrbot_07 b06 b07 gnd rppd w=2u l=2.2u
-xrbot_08 b07 b08 gnd rppd w=2u l=2.2u
-xrbot_09 b08 b09 gnd rppd w=2u l=2.2u
-xrbot_10 b09 b10 gnd rppd w=2u l=2.2u
-xrbot_11 b10 b11 gnd rppd w=2u l=2.2u
-xrbot_12 b11 b12 gnd rppd w=2u l=2.2u
-xrbot_13 b12 b13 gnd rppd w=2u l=2.2u
-xrbot_14 b13 b14 gnd rppd w=2u l=2.2u
-xrbot_15 b14 b15 gnd rppd w=2u l=2.2u
-xrbot_16 b15 b16 gnd rppd w=2u l=2.2u
-xrbot_17 b16 b17 gnd rppd w=2u l=2.2u
-xrbot_18 b17 b18 gnd rppd w=2u l=2.2u
-xrbot_19 b18 gnd gnd rppd w=2u l=2.2u
+* bottom, 20 segments
+xrbot_01 vb2 b01 gnd rppd w=2u l=2.1u
+xrbot_02 b01 b02 gnd rppd w=2u l=2.1u
+xrbot_03 b02 b03 gnd rppd w=2u l=2.1u
+xrbot_04 b03 b04 gnd rppd w=2u l=2.1u
+xrbot_05 b04 b05 gnd rppd w=2u l=2.1u
+xrbot_06 b05 b06 gnd rppd w=2u l=2.1u
+xrbot_07 b06 b07 gnd rppd w=2u l=2.1u
+xrbot_08 b07 b08 gnd rppd w=2u l=2.1u
+xrbot_09 b08 b09 gnd rppd w=2u l=2.1u
+xrbot_10 b09 b10 gnd rppd w=2u l=2.1u
+xrbot_11 b10 b11 gnd rppd w=2u l=2.1u
+xrbot_12 b11 b12 gnd rppd w=2u l=2.1u
+xrbot_13 b12 b13 gnd rppd w=2u l=2.1u
+xrbot_14 b13 b14 gnd rppd w=2u l=2.1u
+xrbot_15 b14 b15 gnd rppd w=2u l=2.1u
+xrbot_16 b15 b16 gnd rppd w=2u l=2.1u
+xrbot_17 b16 b17 gnd rppd w=2u l=2.1u
+xrbot_18 b17 b18 gnd rppd w=2u l=2.1u
+xrbot_19 b18 b19 gnd rppd w=2u l=2.1u
+xrbot_20 b19 gnd gnd rppd w=2u l=2.1u
 
-* vb2 bypass
+* vb2 bypass, 5 pF
 xcvb2 vb2 gnd cap_cmim w=58u l=58u
 .ends hoatwin_cbias

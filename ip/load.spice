@@ -11,8 +11,11 @@ xc1 notch vdd cap_cmim w=21.3u l=21.3u
 xcout coll rfout cap_cmim w=44.7u l=44.7u
 
 * supply decoupling where lp and c1 return, so supply wiring does not detune the load
-xcdec_1 vdd gnd cap_cmim w=81.6u l=81.6u
-xcdec_2 vdd gnd cap_cmim w=81.6u l=81.6u
-xcdec_3 vdd gnd cap_cmim w=81.6u l=81.6u
-xcdec_4 vdd gnd cap_cmim w=81.6u l=81.6u
+* 40 pF as six 6.67 pF units, under the 8 pF limit of the cmim pcell
+xcdec_1 vdd gnd cap_cmim w=66.6u l=66.6u
+xcdec_2 vdd gnd cap_cmim w=66.6u l=66.6u
+xcdec_3 vdd gnd cap_cmim w=66.6u l=66.6u
+xcdec_4 vdd gnd cap_cmim w=66.6u l=66.6u
+xcdec_5 vdd gnd cap_cmim w=66.6u l=66.6u
+xcdec_6 vdd gnd cap_cmim w=66.6u l=66.6u
 .ends hoatwin_load
