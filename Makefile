@@ -3,7 +3,7 @@ BIN := $(abspath $(VENV))/bin
 BENCHES := sparam noise concurrent op
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all setup typical test unit signoff clean
+.PHONY: all setup typical test unit signoff crossings clean
 
 all: setup
 
@@ -25,6 +25,10 @@ signoff: setup
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do PATH=$(BIN):$$PATH signoff run $$config || exit 1; done
 
 test: unit signoff
+
+# outside ci: supply through 1 nH and 0.2 ohm
+crossings: setup
+	PATH=$(BIN):$$PATH signoff sim signoff/hoatwin.toml sparam --corner tt --samples 0 --at lfeed=1n --at rfeed=0.2
 
 clean:
 	rm -rf build
