@@ -69,3 +69,14 @@ mirror node and take about 21/beta of IREF from Qref, which is 2.6% at tt and
 7% at slow_hot, where beta falls to about 290. The twin cancels the IB RB drop
 but not this current. The shortfall costs at most 0.6 dB of gain and is left
 as it is, because every row holds with margin.
+
+Mirror loop damping
+-------------------
+
+Qref, its 20 RB twin and the bypassed mirror node form a loop with a second
+pole near 100 MHz, set by the twin driving the Qref inputs. In a scratch run
+with the loop broken at the Qref collectors, a 7.35 pF bypass gave 45 degrees
+of phase margin at fast_cold and 29% overshoot of v(iref) on a 10% step of
+IREF. The bypass is 22 pF, which gives 69.8 degrees at fast_cold and 78 to 89
+degrees at the other corners, with 1.4% overshoot of v(iref) and none in Ic1.
+This was a scratch run outside the benches and is not repeated in CI.

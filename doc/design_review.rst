@@ -52,7 +52,10 @@ plan was fixed for every finding and no limit of the specification was eased.
      - medium
      - Cdec of 40 pF (cap_cmim) from vdd to gnd in hoatwin_load, where Lp and
        C1 return.
-     - sparam with the supply fed through 1 nH and 0.2 ohm (make crossings)
+     - sparam with the supply fed through 1 nH and 0.2 ohm (make crossings).
+       On the schematic at tt, S21 moved from 19.19 to 19.07 dB at 2.44 GHz
+       and from 13.79 to 13.75 dB at 5.25 GHz, and the notch depth from 32.3
+       to 31.9 dB.
    * - R5
      - The headroom table used Vbe = 0.88 V. The card gives 0.77 V at 0.25 mA
        per Nx = 4 instance, so a 0.8 vdd divider leaves Q2 at 1.06 V at
