@@ -1,13 +1,14 @@
 VENV := build/venv
 BIN := $(abspath $(VENV))/bin
-BENCHES := sparam noise concurrent op mirror_loop
+BENCHES := sparam noise concurrent op mirror_loop model
 CONFIGS := $(wildcard signoff/*.toml)
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS := build/gds/hoatwin_core.gds
+OSDI := build/model/hoatwin_core.osdi
 
-.PHONY: all setup layout layout-png typical test unit signoff crossings mismatch clean
+.PHONY: all setup layout layout-png model typical test unit signoff crossings mismatch touchstone linearity datasheet clean
 
-all: setup layout
+all: setup layout model
 
 setup: $(VENV)/ready
 
@@ -15,6 +16,13 @@ $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
 	$(BIN)/pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
+
+# the core's verilog-a model, compiled for ngspice
+model: $(OSDI)
+
+$(OSDI): model/hoatwin_core.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # the drawn core, from its script
 layout: $(GDS)
@@ -27,13 +35,13 @@ layout-png: $(GDS)
 	$(KLAYOUT_PYTHON) layout/plot.py $(GDS) doc/layout.png
 
 # the ip at the typical corner, every bench
-typical: setup layout
+typical: setup layout model
 	for bench in $(BENCHES); do PATH=$(BIN):$$PATH signoff sim signoff/hoatwin.toml $$bench --corner tt || exit 1; done
 
-unit: setup
+unit: setup model
 	PATH=$(BIN):$$PATH python3 -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout model
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do PATH=$(BIN):$$PATH signoff run $$config || exit 1; done
 
 test: unit signoff
@@ -46,6 +54,20 @@ crossings: setup layout
 # outside ci: 100 fixed-seed mismatch samples at tt, summarised in build/mismatch/summary.md
 mismatch: setup layout
 	PATH=$(BIN):$$PATH python3 -m hoatwin.mismatch
+
+# outside ci: sparam at the five corners, written as build/touchstone/hoatwin_<corner>.s2p
+touchstone: setup layout
+	PATH=$(BIN):$$PATH signoff sim signoff/hoatwin.toml sparam --samples 0 -j 4 --out build/touchstone/runs
+	PATH=$(BIN):$$PATH python3 -m hoatwin.touchstone build/touchstone/runs build/touchstone
+
+# outside ci: two-tone input sweep of the model at the five corners, into build/linearity;
+# MODEL_RUN names another model bench folder to take the parameters from
+linearity: setup model
+	PATH=$(BIN):$$PATH python3 -m hoatwin.sweeps $(if $(MODEL_RUN),--parameters $(MODEL_RUN))
+
+# datasheet plots in doc/, from build/signoff/hoatwin and the make mismatch and make linearity runs
+datasheet: setup
+	PATH=$(BIN):$$PATH python3 -m hoatwin.plots
 
 clean:
 	rm -rf build

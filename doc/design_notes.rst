@@ -157,6 +157,73 @@ the extraction 56.8 degrees at fast_cold and 68.7 to 85.4 degrees at the other
 corners. It is left as it is, because every corner holds more than 45
 degrees.
 
+Float ties in the extracted netlist
+-----------------------------------
+
+The first fit of the model stopped on the line Rfloat0, which the extraction
+adds to tie each floating rppd body to ground through 1e15 ohm. The netlist
+reader of hoatwin/model.py skips resistors of 1e12 ohm or more and refuses
+any other line it cannot place in the model.
+
+Two-tone level of the model bench
+---------------------------------
+
+With both tones at -30 dBm the model read IIP3 -4.8 dBm at tt against
+-7.2 dBm for the transistors, and its lower product fell 14.5 dB for 6 dB
+less drive. The direct g3 term and the g2 term that returns through the base
+network at the tone spacing, and through Le at the sum frequency, nearly
+cancel in the model (-51 and -44 dBm of product alone, -62 dBm together), so
+at -30 dBm the terms above third order show. Both tones now run at -40 dBm,
+where the products of the model and of the transistors fall 3 dB per dB
+(-87.7 and -105.4 dBm at -40 and -46 dBm on the model), and the two IIP3
+figures at tt are -6.92 and -7.56 dBm. The `make linearity` sweep of the model
+holds the 3:1 slope up to -38 to -34 dBm per tone, depending on the corner.
+
+Cubic from a DC sweep
+---------------------
+
+g2 and g3 were also taken from an isothermal DC sweep of one Q1 unit against
+its intrinsic vbe at tt, which includes the knee and Early terms of the card.
+Against the DC law they came out 5% and 8.5% lower, and the model's IIP3 moved
+from -6.92 to -6.4 dBm, further from the -7.56 dBm of the transistors. The
+model keeps the DC law, g2 = g1/(2 nf VT) and g3 = g1/(6 (nf VT)^2). Turning
+self-heating off in every device of the extracted core moved the transistors'
+IIP3 at -30 dBm by 0.05 dB, so the model carries no thermal node.
+
+Cross-band figure beyond the cubic
+----------------------------------
+
+On the model a 5.25 GHz blocker first lowers the 2.44 GHz gain by about
+0.05 dB near -22 dBm and then raises it by 1 dB at -12.4 to -10.8 dBm over the
+corners. The transistors do not follow. At tt, with the probe at -40 dBm, their
+gain moves by -0.14 dB at a -20 dBm blocker, -0.44 dB at -12 dBm and -0.39 dB
+at -6 dBm (scratch transient runs of the extracted core, outside CI). The
+cubic on the intrinsic vbe only expands under a large blocker, and Q1 at a
+VCE of 0.42 to 0.72 V enters quasi-saturation at the current peaks, which it
+does not carry. The model is not changed, because its S21, its IM3 and its
+concurrent tone gains agree with the transistors. The model bench prints the
+transistors' gain change at the model's xcp1 level at every corner
+(xcp1_transistors_gain_change_db), and the datasheet states the model's xcp1
+as a figure of the model only.
+
+Model equivalence test that passed a wrong model
+------------------------------------------------
+
+The first test of model/hoatwin_core.va against the same equations in plain
+SPICE elements drove rfin alone. Ls is outside the core, so nothing past tank
+carried signal, and a model with Cmu1 hung on coll passed it. The test now
+also drives gate, coll and iref through their loads, and requires signal at
+every port, and the Cmu1 slip fails it.
+
+Digits of wrdata outside signoff
+--------------------------------
+
+A `make linearity` run failed its step check at fast_hot, with a 4 ps step
+read back as 4.0005 ps. Outside signoff, ngspice's wrdata kept 9 significant
+digits, and at 100 ns that rounding exceeds the tolerance of the step check.
+hoatwin/sweeps.py writes numdgt=10 and one thread into the .spiceinit of each
+run folder, as signoff does for its own runs.
+
 Crossings
 ---------
 

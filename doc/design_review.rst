@@ -36,19 +36,20 @@ eased.
        expands the 2.44 GHz gain and a search for 1 dB compression finds
        nothing, which would void the model rows.
      - medium
-     - g3 and its sign come from a two-tone transient of the transistor core.
-       The blocker figure is the power that moves the gain by 1 dB either way,
+     - The blocker figure is the power that moves the gain by 1 dB either way,
        printed with its direction, and the top of the sweep is printed as a
-       bound. S21 errors are printed first.
-     - not built yet: the model bench and its unit tests are on the pending
-       list
+       bound. S21 errors are printed first. The fit of g3 to a two-tone
+       transient was replaced by L4.
+     - model bench at every corner (xcp1 -12.4 to -10.8 dBm, direction +1,
+       no bound); unit tests of the search on a falling, a rising and a flat
+       sweep
    * - R3
      - A signed S21 difference prints -2.5 dB for a model 2.5 dB low, which
        meets a lone maximum of 1 dB.
      - medium
      - The model bench prints the magnitude of the difference.
-     - not built yet: pending with the model bench (unit test of a model 2 dB
-       low and 2 dB high)
+     - unit test of a model 2 dB low and 2 dB high, both giving 2; rows
+       model_s21_2g44 and model_s21_5g25
    * - R4
      - Lp, Cp and C1 return to vdd. With 1 nH of supply wiring the upper peak
        moved to 4.4 GHz and the notch to 3.3 GHz in the plan's arithmetic.
@@ -95,7 +96,9 @@ eased.
        -40 C.
      - low
      - IIP3 is stated per corner.
-     - not built yet: pending with the model bench
+     - model bench at every corner. On the model IIP3 is -7.72 dBm at
+       slow_cold, -6.13 dBm at fast_cold and -5.86 to -6.98 dBm at the
+       other corners.
    * - R10
      - The concurrent transient needs a step of at most 4 ps and at least
        45,000 points, and its time per corner was never measured.
@@ -126,7 +129,9 @@ eased.
      - op prints ft_eff_miller_ghz with (1 + gm1/gm2) Cmu1 added, beside the
        old figure. On the extracted core it is 39.1 GHz at tt and 26.4 GHz
        at slow_hot. The model keeps the mid node.
-     - op at every corner; the model rows are not built yet (pending model)
+     - op at every corner; model rows at every corner (worst error 0.08 dB
+       at 5.25 GHz); the planted fault with Cmu1 on coll reads 3.7 to 5.8 dB
+       low at 5.25 GHz
    * - L2
      - VCE of Q2 at fast devices, 105 C and 1.71 V was 1.1025 V on the
        schematic and 1.0999 V on the extracted core against the 1.1 V floor,
@@ -157,8 +162,12 @@ eased.
      - medium
      - The model keeps g1, g2 and g3 with RB, its bypass, Ccouple and Le in
        place, and is compared with the transistors on two-tone IM3 and the
-       concurrent tone gains.
-     - not built yet (pending model)
+       concurrent tone gains. It also prints the transistors' gain change at
+       the model's xcp1, because the cubic expands under a large blocker
+       where the transistors compress slightly.
+     - model bench at every corner: IM3 within 0.76 to 2.35 dB, concurrent
+       tone gains within 0.11 dB, transistors at the model's xcp1 -0.44 dB
+       at tt
    * - L5
      - The Q1 emitter via stacks drop 0.7 to 1.6 mV that Qref would not see
        and the extraction cannot show, which lowers Ic1 by 3 to 7%.

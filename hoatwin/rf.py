@@ -77,8 +77,8 @@ def finite(values, source):
 
 # s-parameters
 
-def read_complex_pairs(path):
-    """The table of a wrdata file of two complex vectors, frequency, re, im twice, checked as numbers."""
+def read_complex_pairs(path, vectors=2):
+    """The table of a wrdata file of complex vectors, frequency, re, im for each, checked as numbers."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: missing")
@@ -89,8 +89,9 @@ def read_complex_pairs(path):
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path}: not a numeric table ({error})") from None
-    if table.shape[1] != 6:
-        raise MeasurementError(f"{path}: {table.shape[1]} columns, expected 6 (freq re im freq re im)")
+    if table.shape[1] != 3 * vectors:
+        raise MeasurementError(
+            f"{path}: {table.shape[1]} columns, expected {3 * vectors} (freq re im for each vector)")
     finite(table, path)
     return table
 

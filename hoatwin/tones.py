@@ -3,7 +3,8 @@ import os
 import sys
 
 import numpy as np
-from scipy.interpolate import CubicSpline
+
+from hoatwin.linearity import STEP_TOLERANCE, MeasurementError, delivered_dbm, offered_dbm, phasors, read_waves
 
 DATA_FILE = "tones.txt"
 COLUMNS = ("time", "v(emf)", "v(rfout)", "v(vdd)", "i(vdd)")
@@ -11,8 +12,6 @@ COLUMNS = ("time", "v(emf)", "v(rfout)", "v(vdd)", "i(vdd)")
 TONES = (("2g44", 2.44e9), ("5g25", 5.25e9))
 AVAILABLE_DBM = -30.0
 AVAILABLE_TOLERANCE_DB = 0.1
-SOURCE_OHM = 50.0
-LOAD_OHM = 50.0
 
 # timing of benches/concurrent.sp
 IDLE = 20e-9
@@ -24,52 +23,10 @@ WINDOW = 100e-9
 WINDOW_STOP = WINDOW_START + WINDOW
 
 MAX_STEP = 4e-12
-GRID_STEP = 1e-12
-
-# wrdata keeps 11 significant digits, so a 4 ps step near 176 ns can read back a few as long
-STEP_TOLERANCE = 1e-4
-
-
-class MeasurementError(Exception):
-    pass
 
 
 def read_data(path):
-    if not os.path.isfile(path):
-        raise MeasurementError(f"{path} is missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise MeasurementError(f"{path} is empty")
-
-    header = lines[0]
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise MeasurementError(f"{path} has no column {', '.join(missing)} in its header")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise MeasurementError(
-                f"{path} line {number} has {len(fields)} fields, the header {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path} line {number} is not numeric") from None
-    if len(rows) < 2:
-        raise MeasurementError(f"{path} holds fewer than two time points")
-
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        line = 2 + int(np.argmax(~np.all(np.isfinite(table), axis=1)))
-        raise MeasurementError(f"{path} line {line} holds a value that is not finite")
-    data = {name: table[:, header.index(name)] for name in COLUMNS}
-
-    steps = np.diff(data["time"])
-    if np.any(steps <= 0):
-        line = 3 + int(np.argmax(steps <= 0))
-        raise MeasurementError(f"{path} line {line}: time does not increase")
-    return data
+    return read_waves(path, COLUMNS)
 
 
 def check_record(time):
@@ -104,15 +61,6 @@ def time_average(time, value, start, stop):
     return np.trapezoid(samples, points) / (stop - start)
 
 
-def tone_phasor(time, value, frequency):
-    margin = 4 * MAX_STEP
-    near = (time >= WINDOW_START - margin) & (time <= WINDOW_STOP + margin)
-    spline = CubicSpline(time[near], value[near])
-    count = int(math.ceil(WINDOW / GRID_STEP))
-    grid = WINDOW_START + WINDOW * np.arange(count) / count
-    return 2.0 * np.mean(spline(grid) * np.exp(-2j * np.pi * frequency * grid))
-
-
 def measure(folder):
     data = read_data(os.path.join(folder, DATA_FILE))
     time = data["time"]
@@ -126,19 +74,20 @@ def measure(folder):
     supply = -data["v(vdd)"] * data["i(vdd)"]
     figures = {"supply_power_mw": 1e3 * time_average(time, supply, TONE_START - IDLE, TONE_START)}
 
-    available = 10 ** ((AVAILABLE_DBM - 30) / 10)
+    frequencies = [frequency for _, frequency in TONES]
+    source = phasors(time, emf, frequencies, WINDOW_START, WINDOW, MAX_STEP)
+    output = phasors(time, data["v(rfout)"], frequencies, WINDOW_START, WINDOW, MAX_STEP)
     gains = []
-    for name, frequency in TONES:
-        offered = abs(tone_phasor(time, emf, frequency)) ** 2 / (8 * SOURCE_OHM)
-        offered_dbm = 10 * math.log10(offered) + 30 if offered > 0 else -math.inf
-        if abs(offered_dbm - AVAILABLE_DBM) > AVAILABLE_TOLERANCE_DB:
+    for (name, _), source_phasor, output_phasor in zip(TONES, source, output):
+        offered = offered_dbm(source_phasor)
+        if abs(offered - AVAILABLE_DBM) > AVAILABLE_TOLERANCE_DB:
             raise MeasurementError(
-                f"the source offers {offered_dbm:.2f} dBm at tone {name}, not {AVAILABLE_DBM:g} dBm")
+                f"the source offers {offered:.2f} dBm at tone {name}, not {AVAILABLE_DBM:g} dBm")
 
-        delivered = abs(tone_phasor(time, data["v(rfout)"], frequency)) ** 2 / (2 * LOAD_OHM)
-        if delivered <= 0:
+        delivered = delivered_dbm(output_phasor)
+        if not math.isfinite(delivered):
             raise MeasurementError(f"no output at tone {name}")
-        gain = 10 * math.log10(delivered / available)
+        gain = delivered - AVAILABLE_DBM
         figures[f"gain_{name}_db"] = gain
         gains.append(gain)
 

@@ -1,0 +1,321 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hoatwin import model
+from ngspice_runs import CASES
+
+CORE = CASES / "model_core.spice"
+
+
+# core netlist
+
+def test_core_parts_are_grouped_by_nets():
+    core = model.parse_core(CORE.read_text())
+    assert len(core["mims"]) == 10
+    assert ("iref", "base", "1u", "7.6u") in [(a, b, w, l) for _, a, b, w, l in core["resistors"]]
+    assert ("erefa", "gnd", "2u", "2.09u") in [(a, b, w, l) for _, a, b, w, l in core["resistors"]]
+    assert len(core["wires"]) == 5
+    assert model.mim_sizes(core)[0] == ("19.41u", "19.41u")
+
+
+def test_float_ties_are_not_resistors():
+    core = model.parse_core(CORE.read_text())
+    assert all(first != "net_2" for _, first, _, _, _ in core["resistors"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (("rfin tank gate emit coll", "tank rfin gate emit coll"), "has ports"),
+    (("X17 mid base emit gnd npn13g2 nx=4", "X17 mid base emit gnd pnpMPA a=1"), "no part for pnpmpa"),
+    (("Cw0 base emit 4.7e-14", "Cw0 base emit"), "unparsed capacitor"),
+    (("Cw0 base emit 4.7e-14", "Cw0 base emit 4.7x"), "unparsed value"),
+    (("Rfloat0 net_2 0 1e15", "R1 net_2 0 10"), "unparsed line"),
+    ((".subckt hoatwin_core", ".subckt other_core"), "no subcircuit hoatwin_core"),
+])
+def test_garbled_core_fails(change, message):
+    text = CORE.read_text().replace(*change)
+    with pytest.raises(model.ModelError, match=message):
+        model.parse_core(text)
+
+
+def test_mims_sum_per_branch():
+    core = model.parse_core(CORE.read_text())
+    values = {size: 1e-12 * (index + 1) for index, size in enumerate(model.mim_sizes(core))}
+    branches = model.mim_branches(core, values)
+    assert branches["cdec"] == pytest.approx(2 * values[("66.6u", "66.6u")])
+    assert branches["cbe"] == pytest.approx(values[("9.99u", "9.99u")])
+    assert branches["cg"] == pytest.approx(values[("34.65u", "34.65u")])
+
+
+def test_mim_on_an_unknown_branch_fails():
+    core = model.parse_core(CORE.read_text().replace("X9 vb2 gnd cap_cmim", "X9 vb2 coll cap_cmim"))
+    values = {size: 1e-12 for size in model.mim_sizes(core)}
+    with pytest.raises(model.ModelError, match="no mim between vb2 and coll"):
+        model.mim_branches(core, values)
+
+
+def test_missing_mim_branch_fails():
+    core = model.parse_core(CORE.read_text().replace("X9 vb2 gnd cap_cmim l=40.8u w=40.8u\n", ""))
+    values = {size: 1e-12 for size in model.mim_sizes(core)}
+    with pytest.raises(model.ModelError, match="no mim for cvb2"):
+        model.mim_branches(core, values)
+
+
+# resistor network
+
+def test_reduction_of_series_and_parallel_paths():
+    branches = [("vdd", "a", 1 / 100.0), ("a", "vb2", 1 / 200.0), ("a", "vb2", 1 / 600.0),
+                ("vb2", "gnd", 1 / 1000.0), ("iref", "t", 1 / 50.0), ("t", "bref", 1 / 70.0),
+                ("x", "y", 1.0)]
+    reduced = model.reduce_network(branches, {"vdd", "vb2", "gnd", "iref"})
+    resistance = {tuple(sorted(pair)): 1 / value for pair, value in reduced.items() if abs(value) > 1e-12}
+    assert resistance == pytest.approx({("vb2", "vdd"): 250.0, ("gnd", "vb2"): 1000.0})
+
+
+def test_resistor_branches_of_the_core():
+    core = model.parse_core(CORE.read_text())
+    values = {("rppd", "1u", "7.6u"): 2000.0, ("rppd", "2u", "2.1u"): 300.0, ("rsil", "2u", "2.09u"): 12.0}
+    resistances = model.resistor_branches(core, values)
+    assert resistances == pytest.approx({"rfeed": 2000.0, "rtop": 600.0, "rbottom": 300.0})
+
+
+def test_resistor_the_model_lacks_fails():
+    core = model.parse_core(CORE.read_text().replace("X16 erefa gnd gnd rsil", "X16 emit gnd gnd rsil"))
+    values = {("rppd", "1u", "7.6u"): 2000.0, ("rppd", "2u", "2.1u"): 300.0, ("rsil", "2u", "2.09u"): 12.0}
+    with pytest.raises(model.ModelError, match="between emit and gnd"):
+        model.resistor_branches(core, values)
+
+
+# wiring
+
+def test_wiring_goes_to_its_branch_or_to_gnd():
+    parameters = model.wire_parameters(model.parse_core(CORE.read_text()))
+    assert parameters["cw_base_emit"] == pytest.approx(4.7e-14)
+    assert parameters["cw_base"] == pytest.approx(1.1e-13 + 2.0e-15)
+    assert parameters["cw_coll"] == pytest.approx(7.6e-16)
+    assert parameters["cw_notch"] == pytest.approx(7.6e-16)
+    assert sum(parameters.values()) == pytest.approx(4.7e-14 + 1.1e-13 + 2 * 7.6e-16 + 2.0e-15)
+
+
+# hybrid-pi
+
+def unit_admittance(omega, rb, re, gpi, cpi, cmu, gm, go, ccs):
+    intrinsic = np.array([[gpi + 1j * omega * (cpi + cmu), -1j * omega * cmu],
+                          [gm - 1j * omega * cmu, go + 1j * omega * (cmu + ccs)]])
+    z = np.linalg.inv(intrinsic) + np.array([[rb + re, re], [re, re]])
+    return np.linalg.inv(z)
+
+
+def test_hybrid_pi_elements_come_back():
+    known = dict(gpi=1.1e-5, cpi=14e-15, cmu=7.8e-15, gm=8.95e-3, go=4e-6, ccs=2.8e-15)
+    omega = 2 * math.pi * 2.44e9
+    y = unit_admittance(omega, 25.5, 7.1, **known)
+    found = model.hybrid_pi(y, omega, 25.5, 7.1)
+    assert found == pytest.approx(known, rel=1e-9)
+
+
+def test_unit_elements_average_both_centres():
+    known = dict(gpi=1.1e-5, cpi=14e-15, cmu=7.8e-15, gm=8.95e-3, go=4e-6, ccs=2.8e-15)
+    frequency = np.array([0.1e9, 2.44e9, 5.25e9])
+    y = np.array([unit_admittance(2 * math.pi * f, 25.5, 7.1, **known) for f in frequency])
+    assert model.unit_elements(frequency, y, 25.5, 7.1, "unit") == pytest.approx(known, rel=1e-9)
+
+
+def test_a_unit_with_negative_capacitance_fails():
+    frequency = np.array([2.44e9, 5.25e9])
+    y = np.array([unit_admittance(2 * math.pi * f, 25.5, 7.1, 1e-5, 14e-15, -1e-15, 9e-3, 4e-6, 3e-15)
+                  for f in frequency])
+    with pytest.raises(model.ModelError, match="cmu of the unit"):
+        model.unit_elements(frequency, y, 25.5, 7.1, "unit")
+
+
+def test_cubic_follows_the_dc_law():
+    values = {"q1_units": 20.0, "q2_units": 10.0, "q1_gx": 0.05, "q2_gx": 0.05, "q1_gpi": 1e-5,
+              "q2_gpi": 2e-5, "card_rbx": 7.0, "card_re": 7.0, "card_nf": 1.0, "card_xrb": 0.9,
+              "card_xre": -0.42}
+    frequency = np.array([2.44e9, 5.25e9])
+    units = {name: np.array([unit_admittance(2 * math.pi * f, 27.0, 7.0, 1e-5, 14e-15, 8e-15, gm,
+                                             4e-6, 3e-15) for f in frequency])
+             for name, gm in (("q1", 9e-3), ("q2", 18e-3))}
+    parameters = model.device_parameters(values, frequency, units, 27.0)
+    thermal = model.BOLTZMANN * 300.15 / model.CHARGE
+    assert parameters["g1"] == pytest.approx(0.18, rel=1e-6)
+    assert parameters["g2"] == pytest.approx(0.18 / (2 * thermal), rel=1e-6)
+    assert parameters["g3"] == pytest.approx(0.18 / (6 * thermal ** 2), rel=1e-6)
+    assert parameters["gm2"] == pytest.approx(0.18, rel=1e-6)
+    assert parameters["rb1"] == pytest.approx(27.0 / 20, rel=1e-6)
+    assert parameters["gpi1"] == pytest.approx(2e-4)
+
+
+# simulation outputs
+
+def test_printed_values_are_read_and_checked():
+    log = "q1_units = 2.0000003933e+01\nother = 1\n"
+    assert model.printed(log, ["q1_units"], "log") == {"q1_units": pytest.approx(20.0000003933)}
+    with pytest.raises(model.ModelError, match="no value printed for q2_units"):
+        model.printed(log, ["q2_units"], "log")
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.printed("q1_units = abc\n", ["q1_units"], "log")
+    with pytest.raises(model.ModelError, match="not finite"):
+        model.printed("q1_units = nan\n", ["q1_units"], "log")
+
+
+def test_mirror_file_is_checked(tmp_path):
+    path = tmp_path / "mirror.txt"
+    path.write_text(" 1.0000000000e+07  2.0000000000e+02  1.0000000000e+01\n")
+    assert model.mirror_admittance(path) == pytest.approx(1 / (200 + 10j))
+    path.write_text(" 2.0000000000e+07  2.0000000000e+02  1.0000000000e+01\n")
+    with pytest.raises(model.ModelError, match="one point at"):
+        model.mirror_admittance(path)
+    path.write_text(" 1.0000000000e+07  2.0000000000e+02\n")
+    with pytest.raises(model.rf.MeasurementError, match="columns"):
+        model.mirror_admittance(path)
+    with pytest.raises(model.rf.MeasurementError, match="missing"):
+        model.mirror_admittance(tmp_path / "absent.txt")
+
+
+def test_s21_of_a_matched_through_is_zero_db(tmp_path):
+    path = tmp_path / "s21.txt"
+    rows = [f" {f:.10e}  5.0000000000e-01  0.0000000000e+00" for f in (2.44e9, 5.25e9)]
+    path.write_text("\n".join(rows) + "\n")
+    assert model.centre_values(path) == pytest.approx({"2g44": 0.0, "5g25": 0.0}, abs=1e-12)
+
+
+def test_s21_grid_without_a_centre_fails(tmp_path):
+    path = tmp_path / "s21.txt"
+    path.write_text(" 2.4400000000e+09  5.0000000000e-01  0.0000000000e+00\n"
+                    " 5.2000000000e+09  5.0000000000e-01  0.0000000000e+00\n")
+    with pytest.raises(model.rf.MeasurementError, match="no point at 5.25 GHz"):
+        model.centre_values(path)
+
+
+def test_unknown_parameter_is_not_written(tmp_path):
+    with pytest.raises(model.ModelError, match="lacks: cmu3"):
+        model.write_parameters(tmp_path / "card.spice", {"cmu3": 1.0}, "tt")
+
+
+def test_failed_simulation_fails(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = "* failing\nv1 a 0 1\n.control\necho \"error: no operating point\"\nquit 1\n.endc\n.end\n"
+    with pytest.raises(model.ModelError, match="ngspice failed"):
+        model.run_ngspice(tmp_path, "failing", deck)
+
+
+# verilog-a against the same equations in plain elements
+
+PARAMETERS = {
+    "cg": 1.81e-12, "ccouple": 3.31e-12, "cbe": 0.151e-12, "cp": 0.579e-12, "c1": 0.568e-12,
+    "cout": 3.01e-12, "cdec": 40.1e-12, "cbypass": 22.1e-12, "cvb2": 5.01e-12,
+    "rfeed": 2023.0, "rtop": 2145.0, "rbottom": 6740.0, "rmirror": 175.0, "lmirror": 0.295e-6,
+    "rb1": 1.27, "re1": 0.357, "g1": 0.179, "g2": 3.40, "g3": 43.0, "gpi1": 2.2e-4,
+    "cpi1": 280e-15, "cmu1": 155e-15, "go1": 1.7e-4, "ccs1": 55.8e-15,
+    "rb2": 2.51, "re2": 0.713, "gm2": 0.174, "gpi2": 2.19e-4, "cpi2": 165e-15, "cmu2": 71.2e-15,
+    "go2": 7.77e-5, "ccs2": 14.3e-15,
+}
+WIRES = (["rfin", "tank", "gate", "emit", "coll", "notch", "rfout", "vdd", "iref", "base", "mid", "vb2"]
+         + [f"{a}_{b}" for a, b in model.WIRE_PAIRS])
+
+REFERENCE = """.subckt reference rfin tank gate emit coll notch rfout vdd gnd iref
+ccg rfin tank {cg}
+ccc gate base {ccouple}
+ccbe base emit {cbe}
+ccp coll vdd {cp}
+cc1 notch vdd {c1}
+ccout coll rfout {cout}
+ccdec vdd gnd {cdec}
+ccbyp iref gnd {cbypass}
+ccvb2 vb2 gnd {cvb2}
+rfeed iref base {rfeed}
+rtop vdd vb2 {rtop}
+rbot vb2 gnd {rbottom}
+rmir iref loop {rmirror}
+lmir loop gnd {lmirror}
+rb1 base b1 {rb1}
+re1 e1 emit {re1}
+bic1 mid e1 i = {g1}*v(b1,e1) + {g2}*v(b1,e1)^2 + {g3}*v(b1,e1)^3
+bib1 b1 e1 i = ({gpi1}/{g1})*({g1}*v(b1,e1) + {g2}*v(b1,e1)^2 + {g3}*v(b1,e1)^3)
+ggo1 mid e1 mid e1 {go1}
+ccpi1 b1 e1 {cpi1}
+ccmu1 b1 mid {cmu1}
+cccs1 mid gnd {ccs1}
+rb2 vb2 b2 {rb2}
+re2 e2 mid {re2}
+ggm2 coll e2 b2 e2 {gm2}
+ggo2 coll e2 coll e2 {go2}
+ggpi2 b2 e2 b2 e2 {gpi2}
+ccpi2 b2 e2 {cpi2}
+ccmu2 b2 coll {cmu2}
+cccs2 coll gnd {ccs2}
+{wires}
+.ends reference
+"""
+
+# distinct loads, so a branch on the wrong port shows
+LOADS = {"tank": 1e3, "gate": 2.2e3, "emit": 3.3, "coll": 150.0, "notch": 470.0, "rfout": 50.0,
+         "vdd": 10.0, "iref": 5.1e3}
+
+# ac drive behind some loads as well, so every block carries signal
+DRIVES = {"gate": "0.7 30", "coll": "0.3 -60", "iref": "0.2"}
+
+PORT_NODES = ("rfin", "tank", "gate", "emit", "coll", "notch", "rfout", "vdd", "iref")
+
+
+def equivalence_deck(folder):
+    parameters = dict(PARAMETERS)
+    wires = []
+    for index, name in enumerate(WIRES):
+        value = (index + 1) * 1.3e-15
+        parameters[f"cw_{name}"] = value
+        nodes = name.split("_") if "_" in name else [name, "gnd"]
+        wires.append(f"cw{index} {nodes[0]} {nodes[1]} {value}")
+    model.write_parameters(folder / "model_parameters.spice", parameters, "test")
+    reference = REFERENCE.format(wires="\n".join(wires), **parameters)
+
+    lines = ["* model against plain elements", ".include model_parameters.spice", reference]
+    for copy, cell in (("m", "hoatwin_core"), ("r", "reference")):
+        ports = [f"{copy}_{node}" for node in model.PORTS]
+        ports[model.PORTS.index("gnd")] = "0"
+        lines.append(f"x{copy} {' '.join(ports)} {cell}")
+        lines.append(f"vsource_{copy} {copy}_emf 0 dc 0 ac 1")
+        lines.append(f"rsource_{copy} {copy}_emf {copy}_rfin 50")
+        for node, load in LOADS.items():
+            lines.append(f"rload_{copy}_{node} {copy}_{node} {copy}_{node}_drive {load}")
+            lines.append(f"vdrive_{copy}_{node} {copy}_{node}_drive 0 dc 0 ac {DRIVES.get(node, 0)}")
+
+        # dc through the cubic and the cascode
+        lines.append(f"ibias_{copy} 0 {copy}_iref dc 60u")
+        lines.append(f"vsupply_{copy} {copy}_supply 0 dc 0.3")
+        lines.append(f"rsupply_{copy} {copy}_supply {copy}_vdd 20")
+    probes = " ".join(f"v(m_{node}) v(r_{node})" for node in PORT_NODES)
+    lines += [".control", f"pre_osdi {model.OSDI}", "op", f"print {probes}",
+              "ac lin 3 0.01g 5.25g", f"wrdata ac.txt {probes}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def test_model_matches_its_equations(tmp_path):
+    if not model.OSDI.is_file():
+        pytest.fail(f"{model.OSDI} is missing, run make model")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = equivalence_deck(tmp_path)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    log = model.run_ngspice(tmp_path, "equivalence", deck)
+
+    names = [f"v({copy}_{node})" for node in PORT_NODES for copy in "mr"]
+    values = model.printed(log, names, "equivalence.log")
+    for node in PORT_NODES:
+        assert values[f"v(m_{node})"] == pytest.approx(values[f"v(r_{node})"], rel=1e-6, abs=1e-12), node
+    assert abs(values["v(m_iref)"]) > 1e-3
+
+    table = np.loadtxt(tmp_path / "ac.txt")
+    assert table.shape[0] >= 2 and table.shape[1] == 6 * len(PORT_NODES)
+    for index, node in enumerate(PORT_NODES):
+        modelled = table[:, 6 * index + 1] + 1j * table[:, 6 * index + 2]
+        reference = table[:, 6 * index + 4] + 1j * table[:, 6 * index + 5]
+        assert np.all(np.abs(reference) > 1e-6), node
+        assert np.allclose(modelled, reference, rtol=1e-6, atol=1e-12), node

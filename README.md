@@ -32,6 +32,7 @@ vdd  --> [rppd divider, cap_cmim] --vb2----------------------> Q2 |
 | core, every on-core part | ip/hoatwin_core.spice | hoatwin_core |
 | coil with its leads and core trace | ip/coil.spice | coil |
 | IP top level | ip/hoatwin.spice | hoatwin |
+| core model, small signal and third order | model/hoatwin_core.va | hoatwin_core (Verilog-A) |
 | drawn core | layout/core.py | hoatwin_core (build/gds/hoatwin_core.gds) |
 
 ## Ports
@@ -51,39 +52,48 @@ inner nets base, mid and vb2, which the operating-point bench probes.
 ## Results
 
 The figures below come from `signoff run signoff/hoatwin.toml`, as `make test`
-runs it, on the extracted core (capacitance only, with the coil leads and the
-core's RF traces from layout/core.py in series with the coils). No figure
-comes from the model, which is not built yet. Mismatch is 10 fixed-seed
-samples at tt.
+runs it, and agree with doc/datasheet.rst, which gives the same run in full.
+Rows from the extracted core (capacitance only, with the coil leads and the
+core's RF traces from layout/core.py in series with the coils) are marked E,
+and rows from the Verilog-A model fitted at the same corner are marked M.
+Mismatch is 10 fixed-seed samples at tt.
 
-| Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | >= 10 | 18.51 | 18.06 | 15.03 | 20.83 | 18.38 |
-| S21 at 5.25 GHz (dB) | >= 8 | 13.41 | 14.02 | 11.42 | 14.71 | 12.62 |
-| lowest S21, 2.40 to 2.48 GHz (dB) | | 18.14 | 17.36 | 14.27 | 20.71 | 18.25 |
-| lowest S21, 5.15 to 5.35 GHz (dB) | | 13.33 | 13.85 | 11.22 | 14.61 | 12.53 |
-| worst S11 in both bands (dB) | <= -7 | -17.07 | -13.50 | -12.29 | -12.19 | -13.32 |
-| worst NF, 2.40 to 2.48 GHz (dB) | <= 4.5 | 2.26 | 2.28 | 3.50 | 1.49 | 2.32 |
-| worst NF, 5.15 to 5.35 GHz (dB) | <= 5.5 | 1.83 | 1.51 | 2.67 | 1.29 | 2.21 |
-| notch depth (dB) | >= 15 | 25.14 | 23.58 | 23.73 | 25.76 | 26.11 |
-| lowest mu, 0.1 to 20 GHz | >= 1 | 1.0008 | 1.0010 | 1.0010 | 1.0007 | 1.0007 |
-| lowest mu, 1 to 20 GHz | | 1.0116 | 1.0115 | 1.0111 | 1.0127 | 1.0122 |
-| weaker tone gain, both tones at once (dB) | >= 8 | 13.30 | 13.85 | 11.29 | 14.61 | 12.57 |
-| idle supply power (mW) | <= 12 | 9.55 | | | | |
-| VCE of Q1 (V) | 0.4 to 0.8 | 0.559 | 0.422 | 0.541 | 0.579 | 0.716 |
-| VCE of Q2 (V) | 1.1 to 1.35 | 1.228 | 1.276 | 1.158 | 1.299 | 1.161 |
-| mirror loop phase margin (deg) | >= 45 | 70.8 | 68.7 | 85.4 | 56.8 | 71.2 |
+| Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Source |
+|---|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz (dB) | >= 10 | 18.51 | 18.06 | 15.03 | 20.83 | 18.38 | E |
+| S21 at 5.25 GHz (dB) | >= 8 | 13.41 | 14.02 | 11.42 | 14.71 | 12.62 | E |
+| lowest S21, 2.40 to 2.48 GHz (dB) | | 18.14 | 17.36 | 14.27 | 20.71 | 18.25 | E |
+| lowest S21, 5.15 to 5.35 GHz (dB) | | 13.33 | 13.85 | 11.22 | 14.61 | 12.53 | E |
+| worst S11 in both bands (dB) | <= -7 | -17.07 | -13.50 | -12.29 | -12.19 | -13.32 | E |
+| worst NF, 2.40 to 2.48 GHz (dB) | <= 4.5 | 2.26 | 2.28 | 3.50 | 1.49 | 2.32 | E |
+| worst NF, 5.15 to 5.35 GHz (dB) | <= 5.5 | 1.83 | 1.51 | 2.67 | 1.29 | 2.21 | E |
+| notch depth (dB) | >= 15 | 25.14 | 23.58 | 23.73 | 25.76 | 26.11 | E |
+| lowest mu, 0.1 to 20 GHz | >= 1 | 1.0008 | 1.0010 | 1.0010 | 1.0007 | 1.0007 | E |
+| lowest mu, 1 to 20 GHz | | 1.0116 | 1.0115 | 1.0111 | 1.0127 | 1.0122 | E |
+| weaker tone gain, both tones at once (dB) | >= 8 | 13.30 | 13.85 | 11.29 | 14.61 | 12.57 | E |
+| idle supply power (mW) | <= 12 | 9.55 | | | | | E |
+| VCE of Q1 (V) | 0.4 to 0.8 | 0.559 | 0.422 | 0.541 | 0.579 | 0.716 | E |
+| VCE of Q2 (V) | 1.1 to 1.35 | 1.228 | 1.276 | 1.158 | 1.299 | 1.161 | E |
+| mirror loop phase margin (deg) | >= 45 | 70.8 | 68.7 | 85.4 | 56.8 | 71.2 | E |
+| model S21 error at 2.44 GHz (dB) | <= 1 | 0.024 | 0.044 | 0.029 | 0.012 | 0.011 | M |
+| model S21 error at 5.25 GHz (dB) | <= 1 | 0.045 | 0.076 | 0.074 | 0.010 | 0.022 | M |
+| IIP3 at 2.44 GHz (dBm), stretch | >= -12 | -6.92 | -7.72 | -6.98 | -6.13 | -5.86 | M |
+| cross-band 1 dB point (dBm), stretch | >= -15 | -11.86 | -12.01 | -10.81 | -12.42 | -11.74 | M |
 
 Both lowest-mu figures sit at the ends of their spans, at 0.1 and at 20 GHz,
 where the output is almost fully reflective and mu follows 1/abs(S22). VCE of
 Q2 at fast devices, 105 C and 1.71 V is 1.118 V, a row of the project's own.
 Over the mismatch samples the lowest S21 is 18.21 dB at 2.44 GHz and 13.15 dB
 at 5.25 GHz, VCE of Q1 stays within 0.558 to 0.565 V and VCE of Q2 within
-1.224 to 1.230 V. `signoff run signoff/hoatwin_core.toml` passes DRC, LVS
+1.224 to 1.230 V. The model's S21 is within 0.08 dB of the transistors at both
+centres and every corner. Its cross-band figure is a gain expansion, and the
+transistors' gain at the same blocker level falls by 0.19 to 0.74 dB instead,
+so that figure holds for the model only (datasheet, section Linearity on the
+model). `signoff run signoff/hoatwin_core.toml` passes DRC, LVS
 and extraction of the core and holds VCE of Q1 on the core alone at every
 corner. The crossing runs and the 100-sample mismatch spread are recorded in
-doc/design_notes.rst. What is not met or not built yet is listed in
-signoff/pending, which CI prints.
+the design notes and the datasheet. What is not met or not built yet is
+listed in signoff/pending, which CI prints.
 
 ## Use
 
@@ -94,14 +104,18 @@ drawn with the Python that carries the klayout module, $PYTHON_EXE.
 | Command | What it does |
 |---|---|
 | `make layout` | draws the core into build/gds/hoatwin_core.gds |
+| `make model` | compiles model/hoatwin_core.va with OpenVAF into build/model/hoatwin_core.osdi |
 | `make typical` | simulates the IP at the typical corner with every bench and prints the figures |
 | `make test` | unit tests, then `signoff run` on every configuration in signoff/ (what CI calls) |
 | `make crossings` | runs outside CI: sparam, noise and op at the crossings of process, passives, supply and temperature, and the S-parameters with the supply fed through 1 nH and 0.2 ohm, into build/crossings/table.md |
 | `make mismatch` | runs outside CI: 100 fixed-seed mismatch samples of sparam and op at tt, into build/mismatch/summary.md |
 | `make layout-png` | redraws doc/layout.png from the GDS with layout/plot.py |
+| `make linearity` | runs outside CI: a two-tone power sweep of the model at each corner, with the parameters of the last sign-off run, into build/linearity/summary.md |
+| `make datasheet` | redraws the plots of doc/datasheet.rst from build/signoff/hoatwin, build/mismatch and build/linearity |
+| `make touchstone` | writes 50 ohm S-parameters of the extracted core per corner into build/touchstone/hoatwin_CORNER.s2p |
 
-The project needs `signoff`, its sign-off tool, with ngspice, Magic, Netgen,
-KLayout and the IHP SG13G2 PDK under $PDK_ROOT. The last line of `signoff run`
+The project needs `signoff`, its sign-off tool, with ngspice, OpenVAF, Magic,
+Netgen, KLayout and the IHP SG13G2 PDK under $PDK_ROOT. The last line of `signoff run`
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
@@ -110,9 +124,10 @@ everything that failed is on the pending list.
 | Folder | Content |
 |---|---|
 | ip/ | the SPICE subcircuits |
+| model/ | hoatwin_core.va, the Verilog-A model of the core |
 | layout/ | core.py, the script that draws the core and gives its trace and via figures, and plot.py, which draws doc/layout.png |
 | benches/ | ngspice decks: sparam, noise, concurrent, op, mirror_loop, and the crossing configuration |
-| hoatwin/ | measurement code: rf.py (S-parameters, mu, NF), tones.py (two-tone gain, supply power), loop.py (mirror loop return ratio), crossings.py and mismatch.py (the runs outside CI) |
+| hoatwin/ | measurement code: rf.py (S-parameters, mu, NF), tones.py (tone gains, supply power), linearity.py (two-tone products, IIP3, cross-band point), loop.py (mirror loop return ratio), model.py (the model bench: fit, model runs and their comparison with the transistors), crossings.py, mismatch.py and sweeps.py (the runs outside CI), plots.py and touchstone.py (datasheet plots and S-parameter files) |
 | signoff/ | the two sign-off configurations, the locked rows and the pending list |
 | tests/ | unit tests, their decks in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet with its plots, design review, design notes |
