@@ -31,9 +31,7 @@ AC_GRID = "lin 991 0.1g 10g"
 # the mirror is read at the two-tone spacing, where it sets the base bias seen by the mixing products
 MIRROR_FREQUENCY = 10e6
 
-# card values of npn13G2 that the operating point does not print
-RB_EXTRINSIC_EXPONENT = 0.9
-RE_EXPONENT = -0.42
+# the npn13G2 card scales rbx and re from this temperature
 TNOM = 27.0
 
 # mims and resistors of the core by the nets they join, as named in the model
