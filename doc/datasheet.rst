@@ -4,8 +4,9 @@ Hoatwin datasheet
 Hoatwin is a concurrent dual-band low-noise amplifier for IHP SG13G2. One
 single-ended npn13G2 cascode with inductive emitter degeneration amplifies
 2.40 to 2.48 GHz and 5.15 to 5.35 GHz at the same time, from one 50 ohm input
-into a 50 ohm load, at 9.6 mW from 1.8 V. The IP is a drawn core of 430 by
-262 um with five external coils.
+into a 50 ohm load. It draws 9.6 mW from 1.8 V at tt on the extracted core
+(sign-off run under Performance). The IP is a drawn core of 430 by 262 um
+with five external coils.
 
 Operating principle
 -------------------

@@ -523,9 +523,9 @@ MODEL_AC_DECK = """* hoatwin model, small signal
 
 * the model holds no bias, so vdd is an ac ground and iref takes no reference current
 vdd vdd 0 0
-imirror 0 iref dc 0 ac 0
+imirror 0 iref dc 0 ac {mirror_drive}
 xdut p1 p2 vdd 0 iref hoatwin
-vport1 e1 0 dc 0 ac 1
+vport1 e1 0 dc 0 ac {port_drive}
 rport1 e1 p1 50
 rport2 p2 0 50
 
@@ -536,20 +536,22 @@ if $sim_status <> 0
   echo "error: ac run of the model failed"
   quit 1
 end
-wrdata s21_model.txt v(p2)
-alter vport1 ac = 0
-alter imirror ac = 1
-ac lin 1 {mirror} {mirror}
-wrdata mirror_model.txt v(iref)
+wrdata {data} {probe}
 .endc
 .end
 """
 
 
-def model_ac_deck():
+def model_ac_deck(mirror=False):
+    """S21 over the ac grid, or with mirror the admittance at iref at the tone spacing."""
     if not OSDI.is_file():
         raise ModelError(f"{OSDI} is missing, build it with make model")
-    return MODEL_AC_DECK.format(coil=COIL, top=TOP, osdi=OSDI, grid=AC_GRID, mirror=MIRROR_FREQUENCY)
+    if mirror:
+        run = dict(mirror_drive=1, port_drive=0, grid=f"lin 1 {MIRROR_FREQUENCY} {MIRROR_FREQUENCY}",
+                   data="mirror_model.txt", probe="v(iref)")
+    else:
+        run = dict(mirror_drive=0, port_drive=1, grid=AC_GRID, data="s21_model.txt", probe="v(p2)")
+    return MODEL_AC_DECK.format(coil=COIL, top=TOP, osdi=OSDI, **run)
 
 
 def s21_db(path):
@@ -586,7 +588,7 @@ def fit(folder, core, temperature, corner):
     # the mirror is what the transistors show at iref beyond the rest of the model
     parameters.update(rmirror=1e12, lmirror=0.0)
     write_parameters(folder / "model_parameters.spice", parameters, corner)
-    run_ngspice(folder, "model_mirror", model_ac_deck())
+    run_ngspice(folder, "model_mirror", model_ac_deck(mirror=True))
     left = (mirror_admittance(folder / "mirror_transistors.txt")
             - mirror_admittance(folder / "mirror_model.txt"))
     if left.real <= 0:
