@@ -4,6 +4,7 @@ BENCHES := sparam noise concurrent op mirror_loop model
 CONFIGS := $(wildcard signoff/*.toml)
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS := build/gds/hoatwin_core.gds
+BUFFER_GDS := build/gds/hoatwin_buffer.gds
 OSDI := build/model/hoatwin_core.osdi
 
 .PHONY: all setup layout layout-png model typical test unit signoff crossings mismatch touchstone linearity datasheet clean
@@ -24,22 +25,27 @@ $(OSDI): model/hoatwin_core.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# the drawn core, from its script
-layout: $(GDS)
+# the drawn core and output buffer, each from its script
+layout: $(GDS) $(BUFFER_GDS)
 
 $(GDS): layout/core.py
 	$(KLAYOUT_PYTHON) layout/core.py $@
 
-# picture of the drawn core for the documents, committed
-layout-png: $(GDS)
+# the buffer takes its sheet and via figures from layout/core.py
+$(BUFFER_GDS): layout/buffer.py layout/core.py
+	$(KLAYOUT_PYTHON) layout/buffer.py $@
+
+# pictures of the drawn cells for the documents, committed
+layout-png: $(GDS) $(BUFFER_GDS)
 	$(KLAYOUT_PYTHON) layout/plot.py $(GDS) doc/layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py $(BUFFER_GDS) doc/buffer.png
 
 # the ip at the typical corner, every bench
 typical: setup layout model
 	for bench in $(BENCHES); do PATH=$(BIN):$$PATH signoff sim signoff/hoatwin.toml $$bench --corner tt || exit 1; done
 
 unit: setup model
-	PATH=$(BIN):$$PATH python3 -m pytest -q tests
+	PATH=$(BIN):$$PATH python3 -m pytest -q -rf tests
 
 signoff: setup layout model
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do PATH=$(BIN):$$PATH signoff run $$config || exit 1; done

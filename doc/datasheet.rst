@@ -119,7 +119,7 @@ VCE of Q1 (V)                          0.4 to 0.8      0.559           0.422    
 VCE of Q2 (V)                          1.1 to 1.35     1.228           1.276      1.158     1.299      1.161     E
 VCE of Q1, 10 samples (V)              0.4 to 0.8      0.558 to 0.565                                            E
 VCE of Q2, 10 samples (V)              1.1 to 1.35     1.224 to 1.230                                            E
-VCE of Q2, fast_hot at 1.71 V (V)      1.1 to 1.35                                          1.11       8     E
+VCE of Q2, fast_hot at 1.71 V (V)      1.1 to 1.35                                                     1.118     E
 mirror loop phase margin (deg)         >= 45           70.8            68.7       85.4      56.8       71.2      E
 =====================================  ==============  ==============  =========  ========  =========  ========  ======
 

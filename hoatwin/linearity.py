@@ -11,6 +11,8 @@ LOAD_OHM = 50.0
 PERIOD_TOLERANCE = 1e-6
 OFFERED_TOLERANCE_DB = 0.1
 
+TAPERS = ("rect", "hann")
+
 # wrdata keeps 11 significant digits, so a step at the limit can read back a few 1e-6 long
 STEP_TOLERANCE = 1e-4
 
@@ -68,7 +70,7 @@ def read_waves(path, columns):
     return {name: table[:, header.index(name)] for name in ("time", *columns)}
 
 
-def phasors(time, value, frequencies, start, window, max_step):
+def phasors(time, value, frequencies, start, window, max_step, taper="rect"):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     frequencies = [float(frequency) for frequency in frequencies]
@@ -82,6 +84,8 @@ def phasors(time, value, frequencies, start, window, max_step):
         raise MeasurementError("time does not increase")
     if not (math.isfinite(start) and window > 0 and max_step > 0):
         raise MeasurementError(f"bad window of {window:g} s from {start:g} s, step {max_step:g} s")
+    if taper not in TAPERS:
+        raise MeasurementError(f"no taper named {taper}")
 
     for frequency in frequencies:
         periods = frequency * window
@@ -110,7 +114,14 @@ def phasors(time, value, frequencies, start, window, max_step):
     count = int(math.ceil(window / (max_step / 4)))
     grid = start + window * np.arange(count) / count
     samples = spline(grid)
-    return np.array([2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
+    if taper == "rect":
+        return np.array([2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
+                          for frequency in frequencies])
+
+    # a hann window over whole periods of the measured tone keeps its amplitude and holds the
+    # leakage of a stronger tone off the period grid some 40 dB lower than a rectangle does
+    weights = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    return np.array([2.0 * np.sum(weights * samples * np.exp(-2j * np.pi * frequency * grid)) / np.sum(weights)
                      for frequency in frequencies])
 
 
@@ -159,9 +170,9 @@ def two_tone(time, emf, out, f1, f2, start, window, max_step):
     return TwoTone(offered, fundamental, im3, iip3)
 
 
-def tone_gain(time, emf, out, frequency, start, window, max_step):
-    source = phasors(time, emf, (frequency,), start, window, max_step)[0]
-    output = phasors(time, out, (frequency,), start, window, max_step)[0]
+def tone_gain(time, emf, out, frequency, start, window, max_step, taper="rect"):
+    source = phasors(time, emf, (frequency,), start, window, max_step, taper)[0]
+    output = phasors(time, out, (frequency,), start, window, max_step, taper)[0]
     offered = offered_dbm(source)
     delivered = delivered_dbm(output)
     if not (math.isfinite(offered) and math.isfinite(delivered)):
@@ -170,7 +181,39 @@ def tone_gain(time, emf, out, frequency, start, window, max_step):
     return delivered - offered
 
 
-def cross_compression(blocker_dbm, gain_db, reference_gain_db, step_db=1.0, top_dbm=None):
+def gain_course(time, emf, out, frequency, centres, periods, max_step):
+    """Gain of one tone in hann windows of whole periods about each centre, to follow a bias as it settles."""
+    if not (periods >= 1 and float(periods).is_integer()):
+        raise MeasurementError(f"a window of {periods} periods is not a whole number of periods")
+    centres = np.asarray(centres, dtype=float)
+    if centres.ndim != 1 or len(centres) == 0:
+        raise MeasurementError("no window centres")
+    window = periods / frequency
+    return np.array([tone_gain(time, emf, out, frequency, centre - window / 2, window, max_step, "hann")
+                     for centre in centres])
+
+
+def valid_level(levels_dbm, errors_db, limit_db):
+    """Highest level at which the error, and the error at every lower level, stays within the limit."""
+    levels = np.asarray(levels_dbm, dtype=float)
+    errors = np.asarray(errors_db, dtype=float)
+    if levels.ndim != 1 or levels.shape != errors.shape or len(levels) == 0:
+        raise MeasurementError(f"{levels.size} levels against {errors.size} errors")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(errors)) and math.isfinite(limit_db)):
+        raise MeasurementError("a level or an error is not finite")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError("the levels do not rise strictly")
+    if np.any(errors < 0):
+        raise MeasurementError("an error is negative, not a magnitude")
+    held = None
+    for level, error in zip(levels, errors):
+        if error > limit_db:
+            break
+        held = float(level)
+    return held
+
+
+def cross_compression(blocker_dbm, gain_db, reference_gain_db, step_db=1.0, top_dbm=None, valid_dbm=None):
     power = np.asarray(blocker_dbm, dtype=float)
     gain = np.asarray(gain_db, dtype=float)
     if power.ndim != 1 or power.shape != gain.shape:
@@ -186,6 +229,16 @@ def cross_compression(blocker_dbm, gain_db, reference_gain_db, step_db=1.0, top_
         raise MeasurementError("the blocker powers do not rise strictly")
     if top_dbm is not None and abs(power[-1] - top_dbm) > 1e-9:
         raise MeasurementError(f"the sweep stops at {power[-1]:g} dBm, not at its top of {top_dbm:g} dBm")
+
+    # points above the level where the model follows the transistors are left out, and a model that
+    # follows nowhere gives the lowest point as its bound
+    if valid_dbm is not None:
+        if not math.isfinite(valid_dbm):
+            raise MeasurementError(f"a valid level of {valid_dbm} dBm is not finite")
+        kept = power <= valid_dbm + 1e-9
+        if not np.any(kept):
+            return float(power[0]), int(np.sign(gain[0] - reference_gain_db)), 1
+        power, gain = power[kept], gain[kept]
 
     deviation = gain - reference_gain_db
     outside = np.flatnonzero(np.abs(deviation) >= step_db)

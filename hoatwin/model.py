@@ -1,8 +1,12 @@
+import itertools
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +15,7 @@ from hoatwin import linearity, rf
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "hoatwin_core.osdi"
+DECKS = ROOT / "benches" / "model"
 COIL = ROOT / "ip" / "coil.spice"
 TOP = ROOT / "ip" / "hoatwin.spice"
 
@@ -19,14 +24,15 @@ LABELLED = ("base", "mid", "vb2")
 NETS = PORTS + LABELLED
 
 CENTRES = rf.CENTRES
-IREF = 250e-6
 Z0 = rf.Z0
 BOLTZMANN = rf.BOLTZMANN
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
 # one grid for every ac run, 10 MHz steps, so both centres are grid points
-AC_GRID = "lin 991 0.1g 10g"
+AC_POINTS = 991
+AC_START = 0.1e9
+AC_STOP = 10e9
 
 # the mirror is read at the two-tone spacing, where it sets the base bias seen by the mixing products
 MIRROR_FREQUENCY = 10e6
@@ -133,17 +139,40 @@ def resistor_sizes(core):
 # ngspice
 
 def start_ngspice(folder, name, deck):
-    """Start one ngspice run in the background, one thread as every run."""
+    """Start one ngspice run of a deck given as text, in folder."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(deck)
+    return launch(folder, name, folder, f"{name}.sp", {})
+
+
+def start_deck(folder, name, deck, settings, outputs, sizes=None):
+    """Start one deck of benches/model in a folder of its own, with what changes in its run.spice.
+
+    outputs maps what the deck writes to the name it takes in folder once the run is done.
+    """
+    folder = Path(folder)
+    work = folder / name
+    work.mkdir(exist_ok=True)
+    shutil.copyfile(DECKS / deck, work / deck)
+    (work / "run.spice").write_text(settings)
+    if sizes is not None:
+        (work / "sizes.spice").write_text(sizes)
+
+    # make linearity sets its digits in its own .spiceinit, which ngspice reads from the working folder
+    init = folder / ".spiceinit"
+    if init.is_file():
+        shutil.copyfile(init, work / ".spiceinit")
+    return launch(folder, name, work, deck, outputs)
+
+
+def launch(folder, name, work, deck, outputs):
     log = open(folder / f"{name}.log", "w")
     try:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         log.close()
         raise ModelError("ngspice is not on PATH") from None
-    return {"folder": folder, "name": name, "process": process, "log": log}
+    return {"folder": folder, "name": name, "work": work, "outputs": outputs, "process": process, "log": log}
 
 
 def finish_ngspice(run):
@@ -155,6 +184,11 @@ def finish_ngspice(run):
     if code != 0 or failed:
         detail = failed[0] if failed else f"exit {code}"
         raise ModelError(f"{name}: ngspice failed ({detail}), see {name}.log")
+    for written, kept in run["outputs"].items():
+        source = run["work"] / written
+        if not source.is_file():
+            raise ModelError(f"{name}: ngspice wrote no {written}, see {name}.log")
+        source.replace(run["folder"] / kept)
     return log
 
 
@@ -168,6 +202,18 @@ def stop_ngspice(runs):
 
 def run_ngspice(folder, name, deck):
     return finish_ngspice(start_ngspice(folder, name, deck))
+
+
+def run_deck(folder, name, deck, settings, outputs):
+    return finish_ngspice(start_deck(folder, name, deck, settings, outputs))
+
+
+def includes(*paths):
+    return "".join(f".include {Path(path).resolve()}\n" for path in paths)
+
+
+def control(*lines):
+    return ".control\n" + "".join(f"{line}\n" for line in lines) + ".endc\n"
 
 
 def printed(log, names, source):
@@ -193,121 +239,25 @@ def read_columns(path, count):
 
 # transistor core
 
-TRANSISTOR_DECK = """* hoatwin model fit, transistor core with its coils
-.include {header}
-.include {netlist}
-.include {coil}
-.include {top}
-
-vdd vdd 0 {{vdd}}
-iref vdd iref {iref}
-imirror 0 iref dc 0 ac 0
-xdut p1 p2 vdd 0 iref hoatwin
-vport1 e1 0 dc 0 ac 0
-rport1 e1 p1 50
-rport2 p2 0 50
-
-* one q1 and one q2 unit outside the core, held at its terminal voltages
-vq1_collector q1_collector 0 dc 0.6 ac 0
-vq1_base q1_base 0 dc 0.78 ac 0
-vq1_emitter q1_emitter 0 0
-xq1_unit q1_collector q1_base q1_emitter 0 npn13G2 nx=4
-vq2_collector q2_collector 0 dc 1.8 ac 0
-vq2_base q2_base 0 dc 1.38 ac 0
-vq2_emitter q2_emitter 0 0.6
-xq2_unit q2_collector q2_base q2_emitter 0 npn13G2 nx=4
-
-* one copy of each mim and resistor size of the core
-{probes}
-
-.control
-optran 1 1 1 0 10u 0
-op
-if $sim_status <> 0
-  echo "error: no dc operating point"
-  quit 1
-end
-alter vq1_collector dc = v(xdut.xcore.mid)
-alter vq1_base dc = v(xdut.xcore.base)
-alter vq1_emitter dc = v(xdut.emit)
-alter vq2_collector dc = v(xdut.coll)
-alter vq2_base dc = v(xdut.xcore.vb2)
-alter vq2_emitter dc = v(xdut.xcore.mid)
-op
-if $sim_status <> 0
-  echo "error: no operating point with the units set"
-  quit 1
-end
-
-* group sizes from the coil currents, as in the operating-point bench
-let q1_units = i(l.xdut.xle.llead_a)/i(vq1_emitter)
-let q2_units = i(l.xdut.xlp.llead_b)/i(vq2_collector)
-let q1_gx = @q.xq1_unit.qnpn13g2[gx]
-let q2_gx = @q.xq2_unit.qnpn13g2[gx]
-let q1_gpi = @q.xq1_unit.qnpn13g2[gpi]
-let q2_gpi = @q.xq2_unit.qnpn13g2[gpi]
-let card_rbx = @xq1_unit:npn13g2_nx_vbic[rbx]
-let card_re = @xq1_unit:npn13g2_nx_vbic[re]
-let card_nf = @xq1_unit:npn13g2_nx_vbic[nf]
-let card_xrb = @xq1_unit:npn13g2_nx_vbic[xrb]
-let card_xre = @xq1_unit:npn13g2_nx_vbic[xre]
-print q1_units q2_units q1_gx q2_gx q1_gpi q2_gpi card_rbx card_re card_nf card_xrb card_xre
-{resistor_prints}
-
-alter vq1_base ac = 1
-alter vq2_base ac = 1
-{mim_on}
-ac {grid}
-if $sim_status <> 0
-  echo "error: ac run failed"
-  quit 1
-end
-wrdata units_base.txt i(vq1_base) i(vq1_collector) i(vq2_base) i(vq2_collector)
-wrdata mims.txt {mim_currents}
-alter vq1_base ac = 0
-alter vq2_base ac = 0
-{mim_off}
-alter vq1_collector ac = 1
-alter vq2_collector ac = 1
-ac {grid}
-wrdata units_collector.txt i(vq1_base) i(vq1_collector) i(vq2_base) i(vq2_collector)
-alter vq1_collector ac = 0
-alter vq2_collector ac = 0
-
-alter vport1 ac = 1
-ac {grid}
-wrdata s21_transistors.txt v(p2)
-alter vport1 ac = 0
-
-alter imirror ac = 1
-ac lin 1 {mirror} {mirror}
-wrdata mirror_transistors.txt v(iref)
-.endc
-.end
-"""
+TRANSISTOR_OUTPUTS = ("units_base.txt", "units_collector.txt", "mims.txt", "s21_transistors.txt",
+                      "mirror_transistors.txt")
 
 
-def transistor_deck(header, netlist, core):
-    probes, resistor_prints, mim_on, mim_off, mim_currents = [], [], [], [], []
-    for index, (width, length) in enumerate(mim_sizes(core)):
-        probes.append(f"vmim_{index} mim_{index} 0 dc 0 ac 0")
-        probes.append(f"xmim_{index} mim_{index} 0 cap_cmim w={width} l={length}")
-        mim_on.append(f"alter vmim_{index} ac = 1")
-        mim_off.append(f"alter vmim_{index} ac = 0")
-        mim_currents.append(f"i(vmim_{index})")
-    for index, (model, width, length) in enumerate(resistor_sizes(core)):
-        probes.append(f"vres_{index} res_{index} 0 {RESISTOR_PROBE}")
-        probes.append(f"xres_{index} res_{index} 0 0 {model} w={width} l={length}")
-        resistor_prints.append(f"let resistor_{index} = {RESISTOR_PROBE}/(-i(vres_{index}))")
-        resistor_prints.append(f"print resistor_{index}")
-    return TRANSISTOR_DECK.format(
-        header=header, netlist=netlist, coil=COIL, top=TOP, iref=IREF, grid=AC_GRID,
-        mirror=MIRROR_FREQUENCY, probes="\n".join(probes), resistor_prints="\n".join(resistor_prints),
-        mim_on="\n".join(mim_on), mim_off="\n".join(mim_off), mim_currents=" ".join(mim_currents))
-
-
-# small dc across each resistor copy, under the drop of any divider segment
-RESISTOR_PROBE = 0.05
+def size_copies(core):
+    """sizes.spice of transistors.sp: one copy of each mim and resistor size, with the lists its loops take."""
+    mims = range(len(mim_sizes(core)))
+    resistors = range(len(resistor_sizes(core)))
+    lines = []
+    for index, (width, length) in zip(mims, mim_sizes(core)):
+        lines.append(f"vmim_{index} mim_{index} 0 dc 0 ac 0\n")
+        lines.append(f"xmim_{index} mim_{index} 0 cap_cmim w={width} l={length}\n")
+    for index, (model, width, length) in zip(resistors, resistor_sizes(core)):
+        lines.append(f"vres_{index} res_{index} 0 {{resistor_probe}}\n")
+        lines.append(f"xres_{index} res_{index} 0 0 {model} w={width} l={length}\n")
+    lines.append(control(f"set mims = ( {' '.join(str(index) for index in mims)} )",
+                         f"set mim_currents = ( {' '.join(f'i(vmim_{index})' for index in mims)} )",
+                         f"set resistors = ( {' '.join(str(index) for index in resistors)} )"))
+    return "".join(lines)
 
 
 # fit
@@ -487,6 +437,10 @@ def device_parameters(values, frequency, units, temperature):
             g1 = unit["gm"] * count
             nvt = values["card_nf"] * thermal
             parameters.update(g1=g1, g2=g1 / (2 * nvt), g3=g1 / (6 * nvt ** 2))
+
+            # the envelope turns on as the vbe swing nears nf*vt/sqrt(2), a mean square of (nf*vt)^2/4.
+            # a knee at (nf*vt)^2/2 left the cold corners 0.4 to 0.55 dB short at -15 dBm
+            parameters["xenv"] = nvt ** 2 / 4
         else:
             parameters["gm2"] = unit["gm"] * count
     return parameters
@@ -499,6 +453,7 @@ PARAMETER_ORDER = (
     "rfeed", "rtop", "rbottom", "rmirror", "lmirror",
     "rb1", "re1", "g1", "g2", "g3", "gpi1", "cpi1", "cmu1", "go1", "ccs1",
     "rb2", "re2", "gm2", "gpi2", "cpi2", "cmu2", "go2", "ccs2",
+    "kenv", "tenv", "xenv",
 )
 
 
@@ -516,42 +471,12 @@ def write_parameters(path, parameters, corner):
     Path(path).write_text("\n".join(lines))
 
 
-MODEL_AC_DECK = """* hoatwin model, small signal
-.include {coil}
-.include {top}
-.include model_parameters.spice
-
-* the model holds no bias, so vdd is an ac ground and iref takes no reference current
-vdd vdd 0 0
-imirror 0 iref dc 0 ac {mirror_drive}
-xdut p1 p2 vdd 0 iref hoatwin
-vport1 e1 0 dc 0 ac {port_drive}
-rport1 e1 p1 50
-rport2 p2 0 50
-
-.control
-pre_osdi {osdi}
-ac {grid}
-if $sim_status <> 0
-  echo "error: ac run of the model failed"
-  quit 1
-end
-wrdata {data} {probe}
-.endc
-.end
-"""
-
-
-def model_ac_deck(mirror=False):
-    """S21 over the ac grid, or with mirror the admittance at iref at the tone spacing."""
+def model_settings(folder, parameters=None):
+    """Top level with the model of the corner in folder, and the compiled model."""
     if not OSDI.is_file():
         raise ModelError(f"{OSDI} is missing, build it with make model")
-    if mirror:
-        run = dict(mirror_drive=1, port_drive=0, grid=f"lin 1 {MIRROR_FREQUENCY} {MIRROR_FREQUENCY}",
-                   data="mirror_model.txt", probe="v(iref)")
-    else:
-        run = dict(mirror_drive=0, port_drive=1, grid=AC_GRID, data="s21_model.txt", probe="v(p2)")
-    return MODEL_AC_DECK.format(coil=COIL, top=TOP, osdi=OSDI, **run)
+    card = Path(folder) / (parameters or "model_parameters.spice")
+    return includes(COIL, TOP, card) + control(f"pre_set osdi = {OSDI}")
 
 
 def s21_db(path):
@@ -570,7 +495,7 @@ def mirror_admittance(path):
     return 1.0 / voltage[0]
 
 
-def fit(folder, core, temperature, corner):
+def fit(folder, core, temperature, corner, runner=None):
     folder = Path(folder)
     log = (folder / "transistors.log").read_text()
     names = ["q1_units", "q2_units", "q1_gx", "q2_gx", "q1_gpi", "q2_gpi", "card_rbx", "card_re", "card_nf",
@@ -586,9 +511,12 @@ def fit(folder, core, temperature, corner):
     parameters.update(device_parameters(values, frequency, units, temperature))
 
     # the mirror is what the transistors show at iref beyond the rest of the model
-    parameters.update(rmirror=1e12, lmirror=0.0)
+    parameters.update(rmirror=1e12, lmirror=0.0, kenv=0.0, tenv=ENVELOPE_START[1])
     write_parameters(folder / "model_parameters.spice", parameters, corner)
-    run_ngspice(folder, "model_mirror", model_ac_deck(mirror=True))
+    if runner is None:
+        finish_ngspice(start_model_ac(folder, mirror=True))
+    else:
+        runner.run(start_model_ac, folder, True)
     left = (mirror_admittance(folder / "mirror_transistors.txt")
             - mirror_admittance(folder / "mirror_model.txt"))
     if left.real <= 0:
@@ -604,35 +532,6 @@ def fit(folder, core, temperature, corner):
 
 # transients
 
-TONE_DECK = """* hoatwin {title}
-{includes}
-
-{supply}
-xdut rfin rfout vdd 0 iref hoatwin
-btones emf 0 v = min(time/{ramp}, 1)*({tones})
-rsource emf rfin 50
-rload rfout 0 50
-
-.options method=gear reltol=1e-4
-
-.control
-{osdi}
-save v(emf) v(rfout)
-
-* gear damps the 5.25 GHz tank unless the step stays at 4 ps or less
-tran {step} {stop} 0 {step}
-if $sim_status <> 0
-  echo "error: transient failed"
-  quit 1
-end
-set wr_singlescale
-set wr_vecnames
-wrdata {data} v(emf) v(rfout)
-.endc
-.end
-"""
-
-RAMP = 5e-9
 MAX_STEP = 4e-12
 SETTLE = 40e-9
 
@@ -647,27 +546,42 @@ CONCURRENT_WINDOW = 100e-9
 TWO_TONE_DBM = -40.0
 CONCURRENT_DBM = -30.0
 PROBE_DBM = -40.0
-BLOCKER_DBM = tuple(range(-30, 1, 2))
+BLOCKER_DBM = tuple(sorted(set(range(-30, 1, 2)) | {-15}))
+
+# blocker runs stop 25 ns after the bias settles, 61 periods of the probe in a hann window, which gives
+# the gain of the 100 ns common period of both tones within 0.003 dB at tt, in a run of 65 ns, not 140
+PROBE_PERIODS = 61
+BLOCKER_WINDOW = PROBE_PERIODS / CONCURRENT[0]
+
+# the envelope is fitted to the probe gain as the bias settles, in windows of 20 probe periods
+COURSE_PERIODS = 20
+COURSE_CENTRES = tuple(1e-9 * centre for centre in range(9, 58, 3))
+
+FIT_DBM = (-20, -10)
+CHECK_DBM = (-20, -15, -10)
+BLOCKER_ERROR_DB = 0.5
 
 
 def emf_amplitude(dbm):
     return math.sqrt(8 * Z0 * 10 ** ((dbm - 30) / 10))
 
 
-def tone_deck(title, kind, tones, window, data, header=None, netlist=None):
-    terms = " + ".join(f"{emf_amplitude(dbm):.10g}*sin(6.283185307179586*{frequency:.10g}*time)"
-                       for frequency, dbm in tones)
+def tone_settings(folder, kind, tones, window, header=None, netlist=None, parameters=None):
+    """run.spice of the tone decks: the circuit, up to two tones and the run's length."""
+    if not 1 <= len(tones) <= 2:
+        raise ModelError(f"the tone decks take one or two tones, not {len(tones)}")
     if kind == "transistors":
-        includes = [header, netlist, COIL, TOP]
-        supply = f"vdd vdd 0 {{vdd}}\niref vdd iref {IREF}"
-        osdi = ""
+        settings = includes(header, netlist, COIL, TOP)
     else:
-        includes = [COIL, TOP, "model_parameters.spice"]
-        supply = "* the model holds no bias\nvdd vdd 0 0"
-        osdi = f"pre_osdi {OSDI}"
-    return TONE_DECK.format(
-        title=title, includes="\n".join(f".include {path}" for path in includes), supply=supply,
-        ramp=RAMP, tones=terms, osdi=osdi, step=MAX_STEP, stop=SETTLE + window, data=data)
+        settings = model_settings(folder, parameters)
+    values = {}
+    for number, (frequency, dbm) in enumerate(list(tones) + [(tones[0][0], None)] * (2 - len(tones)), 1):
+        values[f"amplitude{number}"] = 0.0 if dbm is None else float(f"{emf_amplitude(dbm):.10g}")
+        values[f"frequency{number}"] = frequency
+    settings += "".join(f".param {key} = {value!r}\n" for key, value in values.items())
+
+    # the stop time goes in as text, because .param rounds it to a few digits
+    return settings + control(f'set stop_time = "{SETTLE + window!r}"')
 
 
 def waves(folder, data):
@@ -686,9 +600,9 @@ def concurrent_gains(folder, name):
             for frequency in CONCURRENT]
 
 
-def start_tones(folder, name, kind, tones, window, header=None, netlist=None):
-    deck = tone_deck(name.replace("_", " "), kind, tones, window, f"{name}.txt", header, netlist)
-    return start_ngspice(folder, name, deck)
+def start_tones(folder, name, kind, tones, window, header=None, netlist=None, parameters=None):
+    settings = tone_settings(folder, kind, tones, window, header, netlist, parameters)
+    return start_deck(folder, name, f"tones_{kind}.sp", settings, {"tones.txt": f"{name}.txt"})
 
 
 def run_tones(folder, name, kind, tones, window, header=None, netlist=None):
@@ -705,24 +619,166 @@ def probe_tones(level):
 
 def read_probe_gain(folder, name):
     time, emf, out = waves(folder, f"{name}.txt")
-    return linearity.tone_gain(time, emf, out, CONCURRENT[0], SETTLE, CONCURRENT_WINDOW, MAX_STEP)
+    return linearity.tone_gain(time, emf, out, CONCURRENT[0], SETTLE, BLOCKER_WINDOW, MAX_STEP, "hann")
+
+
+def read_probe_course(folder, name):
+    time, emf, out = waves(folder, f"{name}.txt")
+    return linearity.gain_course(time, emf, out, CONCURRENT[0], COURSE_CENTRES, COURSE_PERIODS, MAX_STEP)
+
+
+def probe_name(kind, level):
+    prefix = "blocker" if kind == "model" else "blocker_transistors"
+    return f"{prefix}_none" if level is None else f"{prefix}_{-level:g}"
 
 
 def probe_gain(folder, name, kind, level, header=None, netlist=None):
-    run_tones(folder, name, kind, probe_tones(level), CONCURRENT_WINDOW, header, netlist)
+    run_tones(folder, name, kind, probe_tones(level), BLOCKER_WINDOW, header, netlist)
     return read_probe_gain(folder, name)
 
 
-def blocker_sweep(folder):
-    """Gain of the 2.44 GHz probe with no blocker and at each blocker level, on the model."""
-    gains = []
-    for level in (None,) + BLOCKER_DBM:
-        name = "blocker_none" if level is None else f"blocker_{-level}"
-        gains.append(probe_gain(folder, name, "model", level))
-    lines = ["blocker_dbm,gain_2g44_db"] + [f"none,{gains[0]:.6f}"]
-    lines += [f"{level},{gain:.6f}" for level, gain in zip(BLOCKER_DBM, gains[1:])]
-    (Path(folder) / "blocker.csv").write_text("\n".join(lines) + "\n")
-    return linearity.cross_compression(BLOCKER_DBM, gains[1:], gains[0], top_dbm=BLOCKER_DBM[-1])
+# runs at once
+
+WORKERS = 4
+
+
+class Runner:
+    """ngspice runs on threads of their own, at most WORKERS at once, and background ones one fewer,
+    so the model's runs always find a slot."""
+
+    def __init__(self, workers=WORKERS):
+        self.slots = threading.Semaphore(workers)
+        self.background = threading.Semaphore(workers - 1)
+        self.pool = ThreadPoolExecutor(4 * workers)
+        self.lock = threading.Lock()
+        self.runs = []
+        self.stopped = False
+
+    def submit(self, start, *arguments, background=False):
+        def job():
+            if background:
+                with self.background:
+                    return slot()
+            return slot()
+
+        def slot():
+            with self.slots:
+                with self.lock:
+                    if self.stopped:
+                        raise ModelError("the bench stopped before this run")
+                    run = start(*arguments)
+                    self.runs.append(run)
+                return finish_ngspice(run)
+        return self.pool.submit(job)
+
+    def run(self, start, *arguments):
+        return self.submit(start, *arguments).result()
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            stop_ngspice(self.runs)
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+
+# envelope fit
+
+# the fit moves kenv*xenv and the log of tenv in ns. it starts from the best of a scan of kenv*xenv,
+# because past some gain the envelope and the input match feed each other and the gain collapses
+ENVELOPE_START = (-0.05, 2e-9)
+ENVELOPE_SCAN = tuple(-0.02 * step for step in range(11))
+ENVELOPE_STEPS = (0.005, 0.15)
+ENVELOPE_BOUNDS = ((-2.0, 2.0), (math.log(0.1), math.log(100.0)))
+ENVELOPE_ITERATIONS = 8
+ENVELOPE_TRIES = 6
+
+
+def envelope_values(point, xenv):
+    return point[0] / xenv, 1e-9 * math.exp(point[1])
+
+
+def fit_envelope(measured, simulate, xenv, start=ENVELOPE_START, scan=ENVELOPE_SCAN):
+    """kenv and tenv whose model courses meet the measured ones, by damped gauss-newton.
+
+    measured maps each fit level to the transistors' course of the gain change, and simulate takes
+    a list of (kenv, tenv) and gives, for each, the model's courses at the same levels.
+    """
+    if not xenv > 0:
+        raise ModelError(f"xenv of {xenv:g} is not positive")
+    levels = sorted(measured)
+    if not levels:
+        raise ModelError("no measured course to fit the envelope to")
+    target = np.concatenate([np.asarray(measured[level], dtype=float) for level in levels])
+    if not np.all(np.isfinite(target)):
+        raise ModelError("a measured course holds a value that is not finite")
+    lower = np.array([bound[0] for bound in ENVELOPE_BOUNDS])
+    upper = np.array([bound[1] for bound in ENVELOPE_BOUNDS])
+
+    def residuals(points):
+        courses = simulate([envelope_values(point, xenv) for point in points])
+        found = []
+        for course in courses:
+            values = np.concatenate([np.asarray(course[level], dtype=float) for level in levels])
+            if values.shape != target.shape or not np.all(np.isfinite(values)):
+                raise ModelError("a model course does not match the measured one in length or is not finite")
+            found.append(values - target)
+        return found
+
+    points = [np.clip(np.array([gain, math.log(start[1] / 1e-9)]), lower, upper) for gain in (start[0], *scan)]
+    found = residuals(points)
+    best = int(np.argmin([values @ values for values in found]))
+    point, residual = points[best], found[best]
+    damping = 1e-2
+    for _ in range(ENVELOPE_ITERATIONS):
+        shifted = [point + np.eye(2)[index] * ENVELOPE_STEPS[index] for index in range(2)]
+        jacobian = np.column_stack([(found - residual) / step
+                                    for found, step in zip(residuals(shifted), ENVELOPE_STEPS)])
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ residual
+        improved = False
+        for _ in range(ENVELOPE_TRIES):
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            trial = np.clip(point + step, lower, upper)
+            (found,) = residuals([trial])
+            if found @ found < residual @ residual:
+                moved = np.abs(trial - point)
+                point, residual = trial, found
+                damping = max(damping / 3, 1e-6)
+                improved = True
+                break
+            damping *= 10
+        if not improved or np.all(moved < 0.1 * np.array(ENVELOPE_STEPS)):
+            break
+    kenv, tenv = envelope_values(point, xenv)
+    return kenv, tenv, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def model_courses(folder, runner, parameters, corner, points, reference):
+    """The model's courses of the gain change at the fit levels, for each (kenv, tenv)."""
+    jobs = []
+    for kenv, tenv in points:
+        number = next(ENVELOPE_RUNS)
+        card = f"envelope_{number}.spice"
+        write_parameters(Path(folder) / card, dict(parameters, kenv=kenv, tenv=tenv), corner)
+        for level in FIT_DBM:
+            name = f"envelope_{number}_{-level}"
+            jobs.append((name, runner.submit(start_tones, folder, name, "model", probe_tones(level),
+                                             BLOCKER_WINDOW, None, None, card)))
+    courses = []
+    for _ in points:
+        course = {}
+        for level in FIT_DBM:
+            name, job = jobs.pop(0)
+            job.result()
+            course[level] = read_probe_course(folder, name) - reference
+
+            # each fit run's waves take 2 MB, and its folder stays to rerun it
+            (Path(folder) / f"{name}.txt").unlink()
+        courses.append(course)
+    return courses
+
+
+ENVELOPE_RUNS = itertools.count(1)
 
 
 # bench
@@ -736,72 +792,158 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def level_name(level):
+    return f"m{-level:g}" if level < 0 else f"{level:g}"
+
+
 def bench(folder, header, netlist, corner, temperature):
     folder = Path(folder)
     core = parse_core(Path(netlist).read_text())
-    run_ngspice(folder, "transistors", transistor_deck(header, netlist, core))
-
-    # the transistor transients need no fit, so they run beside the model
-    two_tones = [(frequency, TWO_TONE_DBM) for frequency in TWO_TONE]
-    both_bands = [(frequency, CONCURRENT_DBM) for frequency in CONCURRENT]
-    started = [
-        start_tones(folder, "two_tone_transistors", "transistors", two_tones, TWO_TONE_WINDOW,
-                    header, netlist),
-        start_tones(folder, "concurrent_transistors", "transistors", both_bands, CONCURRENT_WINDOW,
-                    header, netlist),
-        start_tones(folder, "blocker_transistors_none", "transistors", probe_tones(None),
-                    CONCURRENT_WINDOW, header, netlist),
-    ]
+    runner = Runner()
     try:
-        model_steps(folder, core, corner, temperature, started, header, netlist)
+        model_steps(folder, core, corner, temperature, runner, header, netlist)
     finally:
-        stop_ngspice(started)
+        runner.stop()
 
 
-def model_steps(folder, core, corner, temperature, started, header, netlist):
-    two_tone_run, concurrent_run, alone_run = started
+def model_steps(folder, core, corner, temperature, runner, header, netlist):
+    runner.run(start_deck, folder, "transistors", "transistors.sp", includes(header, netlist, COIL, TOP),
+               {name: name for name in TRANSISTOR_OUTPUTS}, size_copies(core))
+
+    # the transistor transients need no fit, so they run beside the model, the fit's own first
+    def transistors(name, tones, window):
+        return runner.submit(start_tones, folder, name, "transistors", tones, window, header, netlist,
+                             background=True)
+
+    probes = {level: transistors(probe_name("transistors", level), probe_tones(level), BLOCKER_WINDOW)
+              for level in (None, *FIT_DBM)}
+    two_tone_run = transistors("two_tone_transistors", [(f, TWO_TONE_DBM) for f in TWO_TONE], TWO_TONE_WINDOW)
+    concurrent_run = transistors("concurrent_transistors", [(f, CONCURRENT_DBM) for f in CONCURRENT],
+                                 CONCURRENT_WINDOW)
+    for level in CHECK_DBM:
+        if level not in probes:
+            probes[level] = transistors(probe_name("transistors", level), probe_tones(level), BLOCKER_WINDOW)
 
     # small signal, the fit and the model at the centres
-    fit(folder, core, temperature, corner)
-    run_ngspice(folder, "model_ac", model_ac_deck())
-    transistors = centre_values(folder / "s21_transistors.txt")
-    model = centre_values(folder / "s21_model.txt")
+    parameters = fit(folder, core, temperature, corner, runner)
+    runner.run(start_model_ac, folder)
+    transistors_s21 = centre_values(folder / "s21_transistors.txt")
+    model_s21 = centre_values(folder / "s21_model.txt")
     for name in CENTRES:
-        report(f"s21_error_{name}_db", linearity.s21_error_db(model[name], transistors[name]))
+        report(f"s21_error_{name}_db", linearity.s21_error_db(model_s21[name], transistors_s21[name]))
     for name in CENTRES:
-        report(f"s21_transistors_{name}_db", transistors[name])
-        report(f"s21_model_{name}_db", model[name])
+        report(f"s21_transistors_{name}_db", transistors_s21[name])
+        report(f"s21_model_{name}_db", model_s21[name])
+
+    # envelope, fitted to the settling probe gain under the two fit blockers
+    for level in (None, *FIT_DBM):
+        probes[level].result()
+    alone = read_probe_course(folder, probe_name("transistors", None))
+    measured = {level: read_probe_course(folder, probe_name("transistors", level)) - alone for level in FIT_DBM}
+    runner.run(start_tones, folder, "envelope_none", "model", probe_tones(None), BLOCKER_WINDOW)
+    reference = read_probe_course(folder, "envelope_none")
+
+    def simulate(points):
+        return model_courses(folder, runner, parameters, corner, points, reference)
+
+    kenv, tenv, misfit = fit_envelope(measured, simulate, parameters["xenv"])
+    parameters.update(kenv=kenv, tenv=tenv)
+    write_parameters(folder / "model_parameters.spice", parameters, corner)
+    report("envelope_kenv", kenv)
+    report("envelope_xenv", parameters["xenv"])
+    report("envelope_tenv_ns", tenv * 1e9)
+    report("envelope_fit_rms_db", misfit)
 
     # two tones in the lower band
-    run_tones(folder, "two_tone_model", "model", [(f, TWO_TONE_DBM) for f in TWO_TONE], TWO_TONE_WINDOW)
-    finish_ngspice(two_tone_run)
-    measured = two_tone(folder, "two_tone_transistors")
-    modelled = two_tone(folder, "two_tone_model")
-    report("iip3_2g44_dbm", modelled.iip3_dbm)
-    report("iip3_transistors_2g44_dbm", measured.iip3_dbm)
-    report("im3_error_db", abs(max(modelled.im3_dbm) - max(measured.im3_dbm)))
+    runner.run(start_tones, folder, "two_tone_model", "model", [(f, TWO_TONE_DBM) for f in TWO_TONE],
+               TWO_TONE_WINDOW)
+    two_tone_run.result()
+    measured_two_tone = two_tone(folder, "two_tone_transistors")
+    modelled_two_tone = two_tone(folder, "two_tone_model")
+    report("iip3_2g44_dbm", modelled_two_tone.iip3_dbm)
+    report("iip3_transistors_2g44_dbm", measured_two_tone.iip3_dbm)
+    report("im3_error_db", abs(max(modelled_two_tone.im3_dbm) - max(measured_two_tone.im3_dbm)))
 
     # both bands at once, as in the concurrent bench
-    run_tones(folder, "concurrent_model", "model", [(f, CONCURRENT_DBM) for f in CONCURRENT],
-              CONCURRENT_WINDOW)
-    finish_ngspice(concurrent_run)
-    measured = concurrent_gains(folder, "concurrent_transistors")
-    modelled = concurrent_gains(folder, "concurrent_model")
-    for name, model_gain, transistor_gain in zip(CENTRES, modelled, measured):
+    runner.run(start_tones, folder, "concurrent_model", "model", [(f, CONCURRENT_DBM) for f in CONCURRENT],
+               CONCURRENT_WINDOW)
+    concurrent_run.result()
+    measured_gains = concurrent_gains(folder, "concurrent_transistors")
+    modelled_gains = concurrent_gains(folder, "concurrent_model")
+    for name, model_gain, transistor_gain in zip(CENTRES, modelled_gains, measured_gains):
         report(f"concurrent_gain_error_{name}_db", abs(model_gain - transistor_gain))
         report(f"concurrent_gain_transistors_{name}_db", transistor_gain)
 
-    # cross-band compression on the model
-    xcp1, direction, bound = blocker_sweep(folder)
+    # the model under a blocker, and its error at the check levels against the transistors
+    gains = blocker_sweep(folder, runner)
+    alone = read_probe_gain(folder, probe_name("transistors", None))
+    changes = {}
+    for level in CHECK_DBM:
+        probes[level].result()
+        changes[level] = read_probe_gain(folder, probe_name("transistors", level)) - alone
+    errors = [abs((gains[level] - gains[None]) - changes[level]) for level in CHECK_DBM]
+    for level, error in zip(CHECK_DBM, errors):
+        report(f"blocker_error_{level_name(level)}_db", error)
+    for level in CHECK_DBM:
+        report(f"blocker_transistors_{level_name(level)}_db", changes[level])
+        report(f"blocker_model_{level_name(level)}_db", gains[level] - gains[None])
+
+    # cross-band compression, read on the model only where it follows the transistors
+    valid = linearity.valid_level(CHECK_DBM, errors, BLOCKER_ERROR_DB)
+    xcp1, direction, bound = linearity.cross_compression(
+        BLOCKER_DBM, [gains[level] for level in BLOCKER_DBM], gains[None], top_dbm=BLOCKER_DBM[-1],
+        valid_dbm=BLOCKER_DBM[0] - 1 if valid is None else valid)
     report("xcp1_2g44_dbm", xcp1)
     report("xcp1_direction", direction)
     report("xcp1_bound", bound)
+    if bound:
+        print(bound_reason(valid, xcp1), flush=True)
 
-    # the transistors at that blocker level, because the cubic holds only while the blocker is small
-    finish_ngspice(alone_run)
-    alone = read_probe_gain(folder, "blocker_transistors_none")
-    beside = probe_gain(folder, "blocker_transistors_xcp1", "transistors", xcp1, header, netlist)
-    report("xcp1_transistors_gain_change_db", beside - alone)
+    # the transistors at that blocker level
+    if xcp1 in changes:
+        report("xcp1_transistors_gain_change_db", changes[xcp1])
+    else:
+        runner.run(start_tones, folder, "blocker_transistors_xcp1", "transistors", probe_tones(xcp1),
+                   BLOCKER_WINDOW, header, netlist)
+        report("xcp1_transistors_gain_change_db", read_probe_gain(folder, "blocker_transistors_xcp1") - alone)
+
+
+def bound_reason(valid, xcp1):
+    if valid is None:
+        return (f"xcp1 is a bound at the lowest blocker, {xcp1:g} dBm, because the model misses the "
+                f"transistors' gain change by more than {BLOCKER_ERROR_DB:g} dB even at {CHECK_DBM[0]:g} dBm.")
+    if valid < BLOCKER_DBM[-1]:
+        return (f"xcp1 is a bound at {xcp1:g} dBm, because the model follows the transistors' gain change "
+                f"within {BLOCKER_ERROR_DB:g} dB only up to that blocker level and moves less than 1 dB there.")
+    return f"xcp1 is a bound at {xcp1:g} dBm, the top of the sweep, where the gain still moves less than 1 dB."
+
+
+def start_model_ac(folder, mirror=False):
+    if mirror:
+        name, data, probe, drives, grid = ("model_mirror", "mirror_model.txt", "v(iref)", (1, 0),
+                                          (1, MIRROR_FREQUENCY, MIRROR_FREQUENCY))
+    else:
+        name, data, probe, drives, grid = "model_ac", "s21_model.txt", "v(p2)", (0, 1), (AC_POINTS, AC_START, AC_STOP)
+    settings = model_settings(folder)
+    settings += f".param mirror_drive = {drives[0]}\n.param port_drive = {drives[1]}\n"
+    settings += "".join(f".csparam {key} = {value:.10g}\n" for key, value in zip(("points", "start", "stop"), grid))
+    settings += control(f"set probe = {probe}")
+    return start_deck(folder, name, "model_ac.sp", settings, {"ac.txt": data})
+
+
+def blocker_sweep(folder, runner):
+    """Gain of the 2.44 GHz probe with no blocker and at each blocker level, on the model."""
+    jobs = {level: runner.submit(start_tones, folder, probe_name("model", level), "model", probe_tones(level),
+                                 BLOCKER_WINDOW)
+            for level in (None,) + BLOCKER_DBM}
+    gains = {}
+    for level, job in jobs.items():
+        job.result()
+        gains[level] = read_probe_gain(folder, probe_name("model", level))
+    lines = ["blocker_dbm,gain_2g44_db", f"none,{gains[None]:.6f}"]
+    lines += [f"{level},{gains[level]:.6f}" for level in BLOCKER_DBM]
+    (Path(folder) / "blocker.csv").write_text("\n".join(lines) + "\n")
+    return gains
 
 
 def main(argv=None):

@@ -13,7 +13,7 @@ from matplotlib.lines import Line2D  # noqa: E402
 from matplotlib.ticker import MaxNLocator, NullFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
-from hoatwin import linearity, mismatch, model, rf, sweeps  # noqa: E402
+from hoatwin import linearity, mismatch, model, receiver, rf, sweeps  # noqa: E402
 from hoatwin.crossings import CrossingError, read_printed  # noqa: E402
 from hoatwin.touchstone import LIMITS, RunError, core_source, corner_folder, read_corners  # noqa: E402
 
@@ -147,7 +147,7 @@ def read_two_tone_spectrum(source):
     return spectra
 
 
-def read_blocker_file(path):
+def read_blocker_file(path, valid_dbm=None):
     """Blocker powers, the change of the 2.44 GHz gain at each, and the 1 dB point found in them."""
     if not path.is_file():
         raise RunError(f"{path}: missing")
@@ -165,13 +165,48 @@ def read_blocker_file(path):
         gain = np.array([float(value) for _, value in rows[1:]])
     except ValueError:
         raise RunError(f"{path}: a value is not a number") from None
-    crossing = linearity.cross_compression(power, gain, reference)
+    crossing = linearity.cross_compression(power, gain, reference, valid_dbm=valid_dbm)
     return power, gain - reference, crossing
 
 
+def read_model_printed(folder):
+    """Figures that the model bench printed, from its command log."""
+    log = folder / "command.log"
+    if not log.is_file():
+        raise RunError(f"{log}: missing")
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.isidentifier():
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise RunError(f"{log}: {name} = {value} is not a number") from None
+    return figures
+
+
 def read_blocker(source):
-    return {corner: read_blocker_file(source.folder(MODEL_BENCH, corner) / "blocker.csv")
-            for corner in source.corners}
+    """{corner: (powers, model gain change, 1 dB point, highest valid level, {level: transistors' change})}."""
+    curves = {}
+    for corner in source.corners:
+        folder = source.folder(MODEL_BENCH, corner)
+        printed = read_model_printed(folder)
+        names = [f"blocker_{kind}_m{-level}_db" for level in model.CHECK_DBM for kind in ("error", "transistors")]
+        missing = [name for name in names if name not in printed]
+        if missing:
+            raise RunError(f"{folder / 'command.log'}: no {', '.join(missing)}")
+        errors = [printed[f"blocker_error_m{-level}_db"] for level in model.CHECK_DBM]
+        valid = linearity.valid_level(model.CHECK_DBM, errors, model.BLOCKER_ERROR_DB)
+        power, change, crossing = read_blocker_file(
+            folder / "blocker.csv", model.BLOCKER_DBM[0] - 1 if valid is None else valid)
+        transistors = {level: printed[f"blocker_transistors_m{-level}_db"] for level in model.CHECK_DBM}
+        curves[corner] = (power, change, crossing, valid, transistors)
+    return curves
+
+
+def read_rx_gain(source):
+    """{corner: (frequency, receiver gain in dB)} from the wide sweep of the rx_ac bench."""
+    return {corner: receiver.wide_gain(source.folder("rx_ac", corner)) for corner in source.corners}
 
 
 def read_sweeps(source):
@@ -386,20 +421,40 @@ def draw_iip3(tables, source, path):
 def draw_blocker(curves, source, path):
     figure, (axis,) = new_figure()
     for index, corner in enumerate(source.corners):
-        power, change, (crossing, direction, bound) = curves[corner]
+        power, change, (crossing, direction, bound), valid, transistors = curves[corner]
         if bound:
             text = f"within 1 dB up to {crossing:g} dBm"
         else:
             text = f"{direction:+d} dB at {crossing:.1f} dBm"
-        axis.plot(power, change, color=f"C{index}", lw=1, marker=".", ms=4, label=f"{corner}, {text}")
+        shown = power <= (model.CHECK_DBM[0] if valid is None else valid) + 1e-9
+        axis.plot(power[shown], change[shown], color=f"C{index}", lw=1, marker=".", ms=4, label=f"{corner}, {text}")
+        levels = sorted(transistors)
+        axis.plot(levels, [transistors[level] for level in levels], color=f"C{index}", ls="none", marker="x", ms=6)
     for step in (1, -1):
         axis.axhline(step, color="tab:gray", ls="--", lw=1)
+    axis.plot([], [], color="black", ls="none", marker="x", label="transistors")
     axis.set_xlabel(f"{model.CONCURRENT[1] / 1e9:g} GHz blocker power (dBm)")
     axis.set_ylabel("gain change (dB)")
     axis.grid(True, lw=0.3)
-    axis.legend(fontsize=7, loc="upper left")
+    axis.legend(fontsize=7, loc="lower left")
     finish(figure, f"{model.CONCURRENT[0] / 1e9:g} GHz gain under a blocker, probe at {model.PROBE_DBM:g} dBm",
-           source, path, f"model fitted to the {source.caption()}")
+           source, path, f"model up to the highest level where it follows the transistors, fitted to the "
+                         f"{source.caption()}")
+
+
+def draw_rx_gain(curves, source, path):
+    figure, (axis,) = new_figure()
+    for index, corner in enumerate(source.corners):
+        frequency, gain_db = curves[corner]
+        inside = rf.span_mask(frequency, SPARAM_SPAN, f"{corner} receiver gain")
+        axis.plot(frequency[inside] / 1e9, gain_db[inside], color=f"C{index}", lw=1, label=corner)
+    shade_bands(axis)
+    axis.set_xlim(SPARAM_SPAN[0] / 1e9, SPARAM_SPAN[1] / 1e9)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("gain to the mixer input (dB)")
+    axis.grid(True, lw=0.3)
+    axis.legend(fontsize=7, loc="lower right")
+    finish(figure, "Receiver gain, source's available voltage to the mixer transconductor base", source, path)
 
 
 # plot name: source folder, reader, drawer
@@ -412,6 +467,7 @@ PLOTS = {
     "two_tone": ("run", read_two_tone_spectrum, draw_two_tone),
     "iip3": ("linearity", read_sweeps, draw_iip3),
     "blocker": ("run", read_blocker, draw_blocker),
+    "rx_gain": ("run", read_rx_gain, draw_rx_gain),
 }
 SOURCES = {"run": Source, "mismatch": Source, "linearity": Sweeps}
 

@@ -28,6 +28,10 @@ SHARES_PRINTED = 5
 
 # generator groups, matched in order against the instance path of each noise source
 NOISE_GROUPS = (
+    # the receiver benches' output buffer and bench mixer load, first, because the buffer's own
+    # instance names (xcbias) repeat the core's
+    ("buffer", r"xbuffer"),
+    ("mixer", r"xmix"),
     ("input_coils", r"xlg|xls"),
     ("emitter_coil", r"xle"),
     ("load_coils", r"xlp|xl1"),

@@ -12,6 +12,9 @@ module hoatwin_core(rfin, tank, gate, emit, coll, notch, rfout, vdd, gnd, iref);
     // intrinsic base and emitter of q1 and q2
     electrical b1, e1, b2, e2;
 
+    // envelope of q1, its vbe^2 low-passed and held in units of venv
+    electrical env;
+
     // the mirror loop seen at iref, resistive at low frequency, inductive as its loop gain falls
     electrical loop;
     branch (loop, gnd) mirror;
@@ -45,6 +48,12 @@ module hoatwin_core(rfin, tank, gate, emit, coll, notch, rfout, vdd, gnd, iref);
     parameter real cmu1 = 155e-15 from [0:inf);
     parameter real go1 = 1.7e-4 from [0:inf);
     parameter real ccs1 = 56e-15 from [0:inf);
+
+    // bias shift under a large signal, ic1 scaled by exp(kenv*x^2/(abs(x) + xenv)) with x the low-passed vbe^2.
+    // the scale is flat at small signal, so s21 and the third-order products stay those of the cubic
+    parameter real kenv = 0;
+    parameter real tenv = 1e-9 from (0:inf);
+    parameter real xenv = 3.3e-4 from (0:inf);
 
     // q2 group, linear current buffer from mid to coll
     parameter real rb2 = 2.5 from (0:inf);
@@ -87,7 +96,11 @@ module hoatwin_core(rfin, tank, gate, emit, coll, notch, rfout, vdd, gnd, iref);
     parameter real cw_base_mid = 0 from [0:inf);
     parameter real cw_vb2_vdd = 0 from [0:inf);
 
-    real vbe1, ic1, vbe2;
+    real vbe1, ic1, vbe2, x;
+
+    // the envelope node carries vbe^2/venv through renv, so its voltage stays well above vntol
+    localparam real venv = 1e-3;
+    localparam real renv = 1e3;
 
     analog begin
         // mims
@@ -112,7 +125,10 @@ module hoatwin_core(rfin, tank, gate, emit, coll, notch, rfout, vdd, gnd, iref);
         I(base, b1) <+ V(base, b1) / rb1;
         I(e1, emit) <+ V(e1, emit) / re1;
         vbe1 = V(b1, e1);
-        ic1 = g1 * vbe1 + g2 * vbe1 * vbe1 + g3 * vbe1 * vbe1 * vbe1;
+        I(env, gnd) <+ (V(env, gnd) - vbe1 * vbe1 / venv) / renv;
+        I(env, gnd) <+ tenv / renv * ddt(V(env, gnd));
+        x = venv * V(env, gnd);
+        ic1 = (g1 * vbe1 + g2 * vbe1 * vbe1 + g3 * vbe1 * vbe1 * vbe1) * exp(kenv * x * x / (abs(x) + xenv));
         I(mid, e1) <+ ic1 + go1 * V(mid, e1);
         I(b1, e1) <+ ic1 * gpi1 / g1 + cpi1 * ddt(vbe1);
         I(b1, mid) <+ cmu1 * ddt(V(b1, mid));

@@ -71,3 +71,34 @@ def test_report_names_every_trace():
     report = core.via_report()
     for trace in core.traces():
         assert f"{trace} trace" in report
+
+
+RECEIVER = ROOT / "ip" / "hoatwin_rx.spice"
+
+
+def load_buffer():
+    spec = importlib.util.spec_from_file_location("buffer", ROOT / "layout" / "buffer.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+buffer = load_buffer()
+
+
+def trace_elements(path=RECEIVER):
+    elements = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].startswith(("ltrace_", "rtrace_")):
+            elements[fields[0]] = number(fields[3])
+    return elements
+
+
+@pytest.mark.parametrize("trace", sorted(buffer.traces()))
+def test_receiver_carries_the_buffer_trace(trace):
+    figure = buffer.trace_figures()[trace]
+    elements = trace_elements()
+    assert elements[f"ltrace_{trace}"] == pytest.approx(figure["l"], rel=0.01)
+    assert elements[f"rtrace_{trace}"] == pytest.approx(figure["r"], rel=0.01)
+    assert f"{trace} trace" in buffer.trace_report()

@@ -263,6 +263,103 @@ def test_bad_sweep_fails(power, gain, message):
         linearity.cross_compression(power, gain, REFERENCE, top_dbm=0.0)
 
 
+# sweep held to the level where the model follows
+
+def test_crossing_above_the_valid_level_is_a_bound_there():
+    gain = REFERENCE - 0.08 * (SWEEP + 30)
+    result = linearity.cross_compression(SWEEP, gain, REFERENCE, top_dbm=0.0, valid_dbm=-20.0)
+    assert result == pytest.approx((-20.0, -1, 1), abs=1e-9)
+
+
+def test_crossing_below_the_valid_level_is_read():
+    gain = REFERENCE - 0.08 * (SWEEP + 30)
+    result = linearity.cross_compression(SWEEP, gain, REFERENCE, top_dbm=0.0, valid_dbm=-10.0)
+    assert result == pytest.approx((-17.5, -1, 0), abs=1e-9)
+
+
+def test_a_collapse_past_the_valid_level_is_left_out():
+    gain = REFERENCE + np.array([0.0, 0.1, 0.3, -0.4, -20.0, -30.0, -30.0])
+    result = linearity.cross_compression(SWEEP, gain, REFERENCE, top_dbm=0.0, valid_dbm=-15.0)
+    assert result == pytest.approx((-15.0, -1, 1), abs=1e-9)
+
+
+def test_a_model_valid_nowhere_gives_the_lowest_point():
+    gain = REFERENCE + 0.06 * (SWEEP + 30)
+    result = linearity.cross_compression(SWEEP, gain, REFERENCE, top_dbm=0.0, valid_dbm=-40.0)
+    assert result == (-30.0, 0, 1)
+
+
+@pytest.mark.parametrize("errors, held", [
+    ([0.1, 0.2, 0.3], -10.0),
+    ([0.1, 0.6, 0.2], -20.0),
+    ([0.6, 0.1, 0.1], None),
+    ([0.3, 0.2, 0.6], -15.0),
+    ([0.5, 0.5, 0.5], -10.0),
+])
+def test_valid_level_stops_at_the_first_miss(errors, held):
+    assert linearity.valid_level([-20.0, -15.0, -10.0], errors, 0.5) == held
+
+
+@pytest.mark.parametrize("levels, errors, message", [
+    ([-20.0, -15.0], [0.1, 0.2, 0.3], "2 levels against 3 errors"),
+    ([-20.0, -15.0, -10.0], [0.1, float("nan"), 0.3], "not finite"),
+    ([-20.0, -10.0, -15.0], [0.1, 0.2, 0.3], "do not rise"),
+    ([-20.0, -15.0, -10.0], [0.1, -0.2, 0.3], "not a magnitude"),
+    ([], [], "0 levels"),
+])
+def test_bad_valid_level_input_fails(levels, errors, message):
+    with pytest.raises(MeasurementError, match=message):
+        linearity.valid_level(levels, errors, 0.5)
+
+
+# hann window and gain course
+
+def probe_and_blocker(time, gain_db, blocker_dbm=-10.0):
+    """2.44 GHz probe at -40 dBm whose gain follows gain_db(time), beside a 5.25 GHz blocker."""
+    emf = tone(time, emf_amplitude(-40.0), 2.44e9) + tone(time, emf_amplitude(blocker_dbm), 5.25e9, 0.3)
+    probe = out_amplitude(-40.0 + 18.0) * 10 ** ((gain_db(time) - 18.0) / 20)
+    out = probe * np.cos(2 * np.pi * 2.44e9 * time + 1.1) + tone(time, out_amplitude(blocker_dbm + 13.0), 5.25e9, 2.0)
+    return emf, out
+
+
+def test_hann_window_holds_off_a_blocker_off_the_period_grid():
+    time = transient_time(70e-9)
+    emf, out = probe_and_blocker(time, lambda t: 18.0 + 0 * t)
+    window = 61 / 2.44e9
+    hann = linearity.tone_gain(time, emf, out, 2.44e9, 40e-9, window, MAX_STEP, "hann")
+    rect = linearity.tone_gain(time, emf, out, 2.44e9, 40e-9, window, MAX_STEP)
+    assert hann == pytest.approx(18.0, abs=0.003)
+    assert abs(rect - 18.0) > 10 * abs(hann - 18.0)
+
+
+def test_unknown_taper_fails():
+    time = transient_time(70e-9)
+    emf, out = probe_and_blocker(time, lambda t: 18.0 + 0 * t)
+    with pytest.raises(MeasurementError, match="no taper named kaiser"):
+        linearity.tone_gain(time, emf, out, 2.44e9, 40e-9, 61 / 2.44e9, MAX_STEP, "kaiser")
+
+
+def test_course_follows_a_settling_gain():
+    time = transient_time(70e-9)
+    emf, out = probe_and_blocker(time, lambda t: 18.0 - 0.5 * (1 - np.exp(-t / 10e-9)))
+    centres = np.array([15e-9, 30e-9, 55e-9])
+    course = linearity.gain_course(time, emf, out, 2.44e9, centres, 20, MAX_STEP)
+    assert course == pytest.approx(18.0 - 0.5 * (1 - np.exp(-centres / 10e-9)), abs=0.01)
+    assert course[0] > course[1] > course[2]
+
+
+@pytest.mark.parametrize("periods, centres, message", [
+    (20.5, [30e-9], "not a whole number"),
+    (20, [], "no window centres"),
+    (20, [66e-9], "short of the window"),
+])
+def test_bad_course_fails(periods, centres, message):
+    time = transient_time(70e-9)
+    emf, out = probe_and_blocker(time, lambda t: 18.0 + 0 * t)
+    with pytest.raises(MeasurementError, match=message):
+        linearity.gain_course(time, emf, out, 2.44e9, centres, periods, MAX_STEP)
+
+
 # model against transistors
 
 @pytest.mark.parametrize("model, transistor, error", [

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hoatwin import model
+from hoatwin import linearity, model
 from ngspice_runs import CASES
 
 CORE = CASES / "model_core.spice"
@@ -146,6 +146,7 @@ def test_cubic_follows_the_dc_law():
     assert parameters["g1"] == pytest.approx(0.18, rel=1e-6)
     assert parameters["g2"] == pytest.approx(0.18 / (2 * thermal), rel=1e-6)
     assert parameters["g3"] == pytest.approx(0.18 / (6 * thermal ** 2), rel=1e-6)
+    assert parameters["xenv"] == pytest.approx(thermal ** 2 / 4, rel=1e-6)
     assert parameters["gm2"] == pytest.approx(0.18, rel=1e-6)
     assert parameters["rb1"] == pytest.approx(27.0 / 20, rel=1e-6)
     assert parameters["gpi1"] == pytest.approx(2e-4)
@@ -215,7 +216,7 @@ PARAMETERS = {
     "rb1": 1.27, "re1": 0.357, "g1": 0.179, "g2": 3.40, "g3": 43.0, "gpi1": 2.2e-4,
     "cpi1": 280e-15, "cmu1": 155e-15, "go1": 1.7e-4, "ccs1": 55.8e-15,
     "rb2": 2.51, "re2": 0.713, "gm2": 0.174, "gpi2": 2.19e-4, "cpi2": 165e-15, "cmu2": 71.2e-15,
-    "go2": 7.77e-5, "ccs2": 14.3e-15,
+    "go2": 7.77e-5, "ccs2": 14.3e-15, "kenv": -300.0, "tenv": 1.3e-9, "xenv": 1.1e-4,
 }
 WIRES = (["rfin", "tank", "gate", "emit", "coll", "notch", "rfout", "vdd", "iref", "base", "mid", "vb2"]
          + [f"{a}_{b}" for a, b in model.WIRE_PAIRS])
@@ -237,8 +238,11 @@ rmir iref loop {rmirror}
 lmir loop gnd {lmirror}
 rb1 base b1 {rb1}
 re1 e1 emit {re1}
-bic1 mid e1 i = {g1}*v(b1,e1) + {g2}*v(b1,e1)^2 + {g3}*v(b1,e1)^3
-bib1 b1 e1 i = ({gpi1}/{g1})*({g1}*v(b1,e1) + {g2}*v(b1,e1)^2 + {g3}*v(b1,e1)^3)
+benv gnd env i = v(b1,e1)^2/1e-3/1e3
+renv env gnd 1e3
+cenv env gnd {tenv_capacitance}
+bic1 mid e1 i = ({g1}*v(b1,e1) + {g2}*v(b1,e1)^2 + {g3}*v(b1,e1)^3)*exp({kenv}*(1e-3*v(env))^2/(abs(1e-3*v(env)) + {xenv}))
+bib1 b1 e1 i = ({gpi1}/{g1})*({g1}*v(b1,e1) + {g2}*v(b1,e1)^2 + {g3}*v(b1,e1)^3)*exp({kenv}*(1e-3*v(env))^2/(abs(1e-3*v(env)) + {xenv}))
 ggo1 mid e1 mid e1 {go1}
 ccpi1 b1 e1 {cpi1}
 ccmu1 b1 mid {cmu1}
@@ -274,7 +278,7 @@ def equivalence_deck(folder):
         nodes = name.split("_") if "_" in name else [name, "gnd"]
         wires.append(f"cw{index} {nodes[0]} {nodes[1]} {value}")
     model.write_parameters(folder / "model_parameters.spice", parameters, "test")
-    reference = REFERENCE.format(wires="\n".join(wires), **parameters)
+    reference = REFERENCE.format(wires="\n".join(wires), tenv_capacitance=parameters["tenv"] / 1e3, **parameters)
 
     lines = ["* model against plain elements", ".include model_parameters.spice", reference]
     for copy, cell in (("m", "hoatwin_core"), ("r", "reference")):
@@ -319,3 +323,97 @@ def test_model_matches_its_equations(tmp_path):
         reference = table[:, 6 * index + 4] + 1j * table[:, 6 * index + 5]
         assert np.all(np.abs(reference) > 1e-6), node
         assert np.allclose(modelled, reference, rtol=1e-6, atol=1e-12), node
+
+
+# envelope
+
+def envelope_deck(folder, amplitude):
+    """Q1's vbe driven by a 1 GHz sine through a huge ccouple, with no current in rb1 or re1."""
+    parameters = dict(PARAMETERS, g1=1e-12, g2=0.0, g3=0.0, gpi1=0.0, cpi1=0.0, cmu1=0.0, ccouple=1e-6,
+                      cbe=1e-18, kenv=0.0, tenv=1e-9)
+    model.write_parameters(folder / "model_parameters.spice", parameters, "test")
+    return "\n".join([
+        "* envelope of a known sine", ".include model_parameters.spice",
+        "xm 0 0 gate 0 0 0 0 0 0 0 hoatwin_core",
+        f"vgate gate 0 dc 0 sin(0 {amplitude} 1g)",
+        ".control", f"pre_osdi {model.OSDI}", "tran 1p 20n 0 5p",
+        "let envelope = v(n.xm.ncore#env)*1e-3",
+        "let settled = mean(envelope[length(envelope)-1000, length(envelope)-1])",
+        "print settled", ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("amplitude", [0.01, 0.02])
+def test_envelope_settles_at_the_mean_square(tmp_path, amplitude):
+    if not model.OSDI.is_file():
+        pytest.fail(f"{model.OSDI} is missing, run make model")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    log = model.run_ngspice(tmp_path, "envelope", envelope_deck(tmp_path, amplitude))
+    settled = model.printed(log, ["settled"], "envelope.log")["settled"]
+    assert settled == pytest.approx(amplitude ** 2 / 2, rel=0.02)
+
+
+def synthetic_courses(kenv, tenv, xenv=1e-4):
+    """Gain-change courses of a probe whose gain falls with the low-passed blocker power."""
+    time = np.arange(0, 65e-9, 2e-12)
+    ramp = np.minimum(time / 5e-9, 1.0)
+    courses = {}
+    for level in model.FIT_DBM:
+        power = ramp ** 2 * 10 ** ((level + 10) / 10)
+        envelope = np.zeros_like(power)
+        for index in range(1, len(time)):
+            step = (time[index] - time[index - 1]) / tenv
+            envelope[index] = envelope[index - 1] + (power[index] - envelope[index - 1]) * (1 - math.exp(-step))
+        gain = 18.0 + 0.3 * power + 60 * kenv * xenv * envelope
+        emf = model.emf_amplitude(-40.0) * ramp * np.sin(2 * np.pi * 2.44e9 * time)
+        out = emf * 10 ** (gain / 20) / 2
+        course = linearity.gain_course(time, emf, out, 2.44e9, model.COURSE_CENTRES, model.COURSE_PERIODS,
+                                       model.MAX_STEP)
+        courses[level] = course - 18.0
+    return courses
+
+
+def test_fit_recovers_a_known_gain_and_corner():
+    measured = synthetic_courses(-700.0, 4e-9)
+    calls = []
+
+    def simulate(points):
+        calls.append(len(points))
+        return [synthetic_courses(kenv, tenv) for kenv, tenv in points]
+
+    kenv, tenv, misfit = model.fit_envelope(measured, simulate, 1e-4)
+    assert kenv == pytest.approx(-700.0, rel=0.02)
+    assert tenv == pytest.approx(4e-9, rel=0.05)
+    assert misfit < 0.01
+    assert calls[0] == 1 + len(model.ENVELOPE_SCAN)
+
+
+def test_fit_tells_a_fast_envelope_from_a_slow_one():
+    fast = synthetic_courses(-700.0, 1e-9)
+    slow = synthetic_courses(-700.0, 10e-9)
+    assert fast[-10][0] < slow[-10][0] - 0.05
+
+
+@pytest.mark.parametrize("measured, simulated, message", [
+    ({}, None, "no measured course"),
+    ({-20: [0.0, float("nan")], -10: [0.0, 0.1]}, None, "not finite"),
+    ({-20: [0.0, 0.1], -10: [0.0, 0.2]}, {-20: [0.0], -10: [0.0, 0.2]}, "in length"),
+    ({-20: [0.0, 0.1], -10: [0.0, 0.2]}, {-20: [0.0, float("inf")], -10: [0.0, 0.2]}, "not finite"),
+])
+def test_garbled_envelope_input_fails(measured, simulated, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.fit_envelope(measured, lambda points: [simulated for _ in points], 1e-4)
+
+
+def test_envelope_needs_a_positive_knee():
+    with pytest.raises(model.ModelError, match="xenv"):
+        model.fit_envelope({-20: [0.0]}, lambda points: [], 0.0)
+
+
+def test_tone_decks_take_at_most_two_tones(tmp_path):
+    with pytest.raises(model.ModelError, match="one or two tones, not 3"):
+        model.tone_settings(tmp_path, "transistors", [(1e9, -40), (2e9, -40), (3e9, -40)], 100e-9, "h", "n")
+
+
+def test_missing_probe_run_fails(tmp_path):
+    with pytest.raises(model.linearity.MeasurementError, match="missing"):
+        model.read_probe_course(tmp_path, "blocker_transistors_none")

@@ -41,8 +41,14 @@ TONE_AMPLITUDE = 0.1
 LOWER_PRODUCT = 1e-4
 UPPER_PRODUCT = 3e-5
 
-# blocker sweep gains that move 0.1 dB per dB from -30 dBm, up at tt and down at slow_cold
+# blocker sweep gains that move 0.1 dB per dB from -30 dBm, up at tt and down at slow_cold, and
+# 0.05 dB per dB at fast_hot, where the model follows the transistors only up to -15 dBm
 BLOCKER_LEVELS = np.arange(-30, 1, 2)
+BLOCKER_SLOPES = {"slow_cold": -0.1, "fast_hot": 0.05}
+BLOCKER_ERRORS_DB = {"fast_hot": (0.1, 0.2, 0.8)}
+
+# receiver gain over the wide sweep, a different flat value at each corner
+RX_GAINS_DB = (18.0, 17.0, 15.0, 19.0, 16.0)
 
 
 # synthetic run folders in the formats that the benches write
@@ -95,6 +101,20 @@ def write_blocker(folder, slope):
     (folder / "blocker.csv").write_text("\n".join(lines) + "\n")
 
 
+def write_model_log(folder, errors_db):
+    lines = [f"blocker_error_m{-level}_db = {error}" for level, error in zip(model.CHECK_DBM, errors_db)]
+    lines += [f"blocker_transistors_m{-level}_db = {-0.01 * (30 + level)}" for level in model.CHECK_DBM]
+    (folder / "command.log").write_text("s21_error_2g44_db = 0.02\n" + "\n".join(lines) + "\n")
+
+
+def write_rx_wide(folder, gain_db):
+    folder.mkdir(parents=True)
+    mixer = 0.5 * 10 ** (gain_db / 20)
+    ones = np.ones(MODEL_GRID.size)
+    table = np.column_stack([MODEL_GRID, ones * 0.5, ones * 0, MODEL_GRID, ones * mixer, ones * 0])
+    np.savetxt(folder / "rx_wide.txt", table, fmt="% .10e")
+
+
 def card_text(corner):
     return f"* hoatwin_core model at corner {corner}, written by hoatwin.model from the transistor core\n"
 
@@ -104,7 +124,8 @@ def write_model_bench(runs, waves):
         folder = runs / "spec" / "model" / corner
         folder.mkdir(parents=True)
         write_model_s21(folder, MODEL_ERRORS_DB[index])
-        write_blocker(folder, -0.1 if corner == "slow_cold" else 0.1)
+        write_blocker(folder, BLOCKER_SLOPES.get(corner, 0.1))
+        write_model_log(folder, BLOCKER_ERRORS_DB.get(corner, (0.1, 0.2, 0.3)))
         (folder / sweeps.CARD).write_text(card_text(corner))
     for path in waves.glob("two_tone_*.txt"):
         shutil.copy(path, runs / "spec" / "model" / "tt")
@@ -131,6 +152,8 @@ def write_linearity(folder, runs):
 def write_run(runs, waves):
     write_netlist(runs)
     write_model_bench(runs, waves)
+    for corner, gain_db in zip(CORNERS, RX_GAINS_DB):
+        write_rx_wide(runs / "spec" / "rx_ac" / corner, gain_db)
     for corner in CORNERS:
         write_port_files(runs / "spec" / "sparam" / corner, 0.1 + 0j, 0.5 + 0j, 0.01 + 0j, 0.2 + 0j)
         noise = runs / "spec" / "noise" / corner
@@ -212,7 +235,8 @@ def test_draws_every_plot(folders, tmp_path):
     out.mkdir()
     written = plots.draw(folders, out, limits=LIMITS)
     assert sorted(path.name for path in written) == ["blocker.png", "iip3.png", "mismatch.png", "model_s21.png",
-                                                     "mu.png", "nf.png", "s21_s11.png", "two_tone.png"]
+                                                     "mu.png", "nf.png", "rx_gain.png", "s21_s11.png",
+                                                     "two_tone.png"]
     for path in written:
         assert png_size(path) == (640, 360)
         assert path.stat().st_size < 80_000
@@ -301,11 +325,48 @@ def test_two_tone_spectrum_gives_known_powers(folders):
 
 def test_blocker_change_and_direction(folders):
     curves = plots.read_blocker(plots.Source(folders["run"], LIMITS))
-    power, change, crossing = curves["tt"]
+    power, change, crossing, valid, transistors = curves["tt"]
     assert list(power) == list(BLOCKER_LEVELS)
     assert np.allclose(change, 0.1 * (BLOCKER_LEVELS + 30), atol=1e-6)
     assert crossing == pytest.approx((-20.0, 1, 0))
+    assert valid == -10
+    assert transistors == pytest.approx({-20: -0.1, -15: -0.15, -10: -0.2})
     assert curves["slow_cold"][2] == pytest.approx((-20.0, -1, 0))
+
+
+def test_blocker_point_is_a_bound_above_the_valid_level(folders):
+    power, change, crossing, valid, _ = plots.read_blocker(plots.Source(folders["run"], LIMITS))["fast_hot"]
+    assert valid == -15
+    assert crossing == pytest.approx((-16.0, 1, 1))
+    assert change[list(power).index(-10)] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_blocker_without_its_errors_fails(folders):
+    log = folders["run"] / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("blocker_error_m15_db", "blocker_err_m15_db"))
+    with pytest.raises(RunError, match="no blocker_error_m15_db"):
+        plots.read_blocker(plots.Source(folders["run"], LIMITS))
+
+
+def test_garbled_model_log_fails(folders):
+    log = folders["run"] / "spec" / "model" / "slow_hot" / "command.log"
+    log.write_text(log.read_text().replace("= 0.2", "= 0.2x"))
+    with pytest.raises(RunError, match="not a number"):
+        plots.read_blocker(plots.Source(folders["run"], LIMITS))
+
+
+def test_receiver_gain_per_corner(folders):
+    curves = plots.read_rx_gain(plots.Source(folders["run"], LIMITS))
+    for corner, expected in zip(CORNERS, RX_GAINS_DB):
+        frequency, gain_db = curves[corner]
+        assert np.allclose(frequency, MODEL_GRID)
+        assert np.allclose(gain_db, expected, atol=1e-6)
+
+
+def test_missing_receiver_run_fails(folders):
+    shutil.rmtree(folders["run"] / "spec" / "rx_ac" / "slow_hot")
+    with pytest.raises(RunError, match="no rx_ac run at slow_hot"):
+        plots.read_rx_gain(plots.Source(folders["run"], LIMITS))
 
 
 @pytest.mark.parametrize("case, message", [

@@ -1,0 +1,21 @@
+* hoatwin model, small signal
+.include run.spice
+
+* the model holds no bias, so vdd is an ac ground and iref takes no reference current
+vdd vdd 0 0
+imirror 0 iref dc 0 ac {mirror_drive}
+xdut p1 p2 vdd 0 iref hoatwin
+vport1 e1 0 dc 0 ac {port_drive}
+rport1 e1 p1 50
+rport2 p2 0 50
+
+.control
+pre_osdi $osdi
+ac lin $&points $&start $&stop
+if $sim_status <> 0
+  echo "error: ac run of the model failed"
+  quit 1
+end
+wrdata ac.txt $probe
+.endc
+.end

@@ -11,6 +11,13 @@ each carries its two leads and the core's own trace to it as series resistance
 and inductance. The core is drawn by a script, extracted for capacitance, and
 every tank is tuned on that extraction.
 
+On the receiver chip the IP drives the RF transconductors of the I and Q
+mixers through hoatwin_buffer, a second drawn cell. A 50 ohm rppd termination
+to vdd loads rfout, so the core sees the load its tanks were tuned into and
+rfout biases an npn13G2 emitter follower. The follower drives mixout through a
+coupling MIM, and its tail mirror takes its own reference current, ibuf.
+hoatwin_rx is the receiver top level, hoatwin with the buffer on rfout.
+
 ```
 rfin --> [Lg || Cg] --tank--> [Ls] --gate--> [Ccouple] --base--> Q1 --emit--> [Le] --> gnd
                                                   ^        [Cbe]  |
@@ -18,6 +25,9 @@ iref --> [mirror: Qref, RB, twin] ----------------+               | (cascode)
 vdd  --> [rppd divider, cap_cmim] --vb2----------------------> Q2 |
                                                               |
               vdd <-- [Lp || Cp || (L1 + C1)] <------coll-----+-----> [Cout] --> rfout
+
+rfout --> [Rterm 50 ohm to vdd] --> Qfollow --femit--> [Cmix] --> mixout
+ibuf  --> [tail mirror 1:10] ----------------^
 ```
 
 ## Blocks
@@ -32,8 +42,12 @@ vdd  --> [rppd divider, cap_cmim] --vb2----------------------> Q2 |
 | core, every on-core part | ip/hoatwin_core.spice | hoatwin_core |
 | coil with its leads and core trace | ip/coil.spice | coil |
 | IP top level | ip/hoatwin.spice | hoatwin |
+| output buffer | ip/buffer.spice | hoatwin_buffer |
+| receiver top level | ip/hoatwin_rx.spice | hoatwin_rx |
 | core model, small signal and third order | model/hoatwin_core.va | hoatwin_core (Verilog-A) |
 | drawn core | layout/core.py | hoatwin_core (build/gds/hoatwin_core.gds) |
+| drawn buffer | layout/buffer.py | hoatwin_buffer (build/gds/hoatwin_buffer.gds) |
+| mixer load, a bench part | benches/mixer_load.spice | hoatwin_mixer_load |
 
 ## Ports
 
@@ -44,6 +58,8 @@ vdd  --> [rppd divider, cap_cmim] --vb2----------------------> Q2 |
 | vdd | supply | 1.71 to 1.89 V |
 | gnd | ground | substrate, emitter return and divider return |
 | iref | bias input | 250 uA, sourced from vdd into the mirror |
+| mixout | RF output of hoatwin_rx | to the mixers' RF inputs, DC blocked by Cmix |
+| ibuf | bias input of hoatwin_rx | 100 uA, sourced from vdd into the buffer's tail mirror |
 
 The core adds the coil terminals tank, gate, emit, coll and notch. All ten are
 TopMetal2 pins on the core edge, labelled in its top cell together with the
