@@ -224,6 +224,116 @@ digits, and at 100 ns that rounding exceeds the tolerance of the step check.
 hoatwin/sweeps.py writes numdgt=10 and one thread into the .spiceinit of each
 run folder, as signoff does for its own runs.
 
+Follower out of current under the blocker
+-----------------------------------------
+
+On the first extraction of the buffer, rx_blocker read 1.65 dB at slow_cold
+against its 1 dB limit, while every other receiver row was met. Under a
+-15 dBm blocker at 5.25 GHz the mixer load takes about 1 mA at the peak
+(omega C V into about 0.12 pF), as much as the 1 mA tail, and the extraction
+adds 36 fF at femit, so the follower ran out of current on falling edges. The
+core alone lost 0.56 dB and the follower added about 1.1 dB. Three attempts
+were run on the extracted core with the buffer's schematic and the first
+drawing's capacitances added (1.58 dB against 1.65 dB on the real
+extraction): a tail of 12 units (1.2 mA, the most the power budget allows)
+gave 1.18 dB, a tail of five Nx = 2 units gave 1.53 dB, and an active
+pull-down gave 0.57 dB. The pull-down is landed. Two termination segments
+(150 ohm) sense the follower current at fcoll, and 1 pF carries it to the tail
+bases, which sit behind one 300 ohm segment from the bypassed ibuf node. The
+tail current and the supply power are unchanged. On the redrawn cell,
+rx_blocker is 0.578 dB at slow_cold (`signoff sim signoff/hoatwin.toml
+rx_blocker --corner slow_cold`).
+
+Ground rail short of the decoupling plates
+------------------------------------------
+
+In the first buffer drawing the top Metal5 ground rail ended 0.1 um short of
+the bottom plates of the two decoupling MIMs. One plate floated, LVS counted
+four MIMs against three, DRC flagged M5.b and M5.f on the gap, and the
+operating point failed. The rail now reaches 0.4 um into both plates.
+
+Buffer fault that missed the extracted cell
+-------------------------------------------
+
+The first planted slip in the buffer chained the six termination segments in
+series in ip/buffer.spice only. Once the buffer was simulated from its
+extraction, the schematic no longer reached any bench, and
+buffer_input_passive stayed at +17.2 mS at slow_hot with the patch applied. A
+designer who makes this slip draws what the schematic says, so the patch now
+changes layout/buffer.py the same way and is built with `make layout`. LVS
+still matches, and the row reads -1.31 mS at slow_hot on the patched copy.
+
+Envelope term that spoiled IM3
+------------------------------
+
+A linear envelope law, ic1 scaled by 1 + kenv x or exp(kenv x) with x the
+low-passed vbe^2, moved the model's IM3 error at tt from 1.2 to 8.4 dB. The
+10 MHz beat of the two-tone run passes the low-pass even with a 20 ns corner,
+so the term added third-order products of its own. The landed law is
+exp(kenv x^2/(abs(x) + xenv)), which is flat at small x and leaves the
+small-signal third order to the cubic. The linear form also drove the scale
+below zero at large blockers, where ngspice stopped with a time step too
+small, and the exponential keeps it positive up to 0 dBm.
+
+Envelope fit stuck at its start
+-------------------------------
+
+Envelope and input match feed each other: as gm falls, the real part of the
+input falls and vbe rises, so past some kenv the model's gain collapses. A
+damped Gauss-Newton fit from one fixed start stayed there at slow_cold with
+1.3 dB rms error. The fit now scans kenv xenv from 0 to -0.2 first and raises
+the damping tenfold after each failed step.
+
+Envelope knee
+-------------
+
+xenv is not fitted. With (nf VT)^2/2 the error at -15 dBm, which the fit
+never sees, was 0.550 dB at fast_cold and 0.418 dB at slow_cold. With
+(nf VT)^2/8 it fell to 0.359 dB at fast_cold, but the IM3 error there rose to
+3.01 dB, worse than the 2.35 dB before the envelope term. (nf VT)^2/4 is
+landed, with 0.485 dB at fast_cold and an IM3 error of 0.93 dB.
+
+Parameter digits in the model decks
+-----------------------------------
+
+When the model bench's decks moved out of hoatwin/model.py into
+benches/model/, every figure at tt stayed the same except
+xcp1_transistors_gain_change_db, which moved from -0.437126 to -0.437198 dB.
+ngspice keeps 15 significant digits in .param, so one blocker amplitude came
+out one rounding step away from the literal of the old deck. Stop times are
+passed as strings, because .csparam rounds them, and the 5 ns ramp is a
+literal in the decks.
+
+Model path lowercased in a clean clone
+--------------------------------------
+
+The first CI run of the receiver landing failed every model row, because
+ngspice could not open /tmp/ci.0xeh/main/build/model/hoatwin_core.osdi. The
+clone's folder was /tmp/ci.0xeH. The model decks in benches/model/ took the
+path from a variable set in the generated run.spice, and ngspice lowercases a
+set variable's value, quoted or not. No folder of the working tree had an
+upper-case letter, so the bench passed there. The generated run.spice now
+carries the pre_osdi command with the path itself, which keeps its case, and
+the model bench at tt in that clone gave the same figures as before.
+
+A unit test failing once in seven
+---------------------------------
+
+One run of the whole test suite in seven failed one test, and pytest printed
+no name, because `make unit` ran it with -q alone. `make unit` now passes -rf,
+so a failure is named in the summary. The suite was then run 27 times on the
+last landing and 5 times on this change, on an idle machine and beside running
+simulations, with PYTHONHASHSEED fixed to 22 different values, and no test
+failed. No test that reads time, the environment or an unseeded random source
+was found by reading the tests. The failing test is not known.
+
+Misaligned row in the datasheet
+-------------------------------
+
+The datasheet's row "VCE of Q2, fast_hot at 1.71 V" was written by hand with
+its figure split over two columns ("1.11" under fast_cold and "8" under
+fast_hot). The figure is 1.118 V and now stands under fast_hot alone.
+
 Crossings
 ---------
 

@@ -476,7 +476,8 @@ def model_settings(folder, parameters=None):
     if not OSDI.is_file():
         raise ModelError(f"{OSDI} is missing, build it with make model")
     card = Path(folder) / (parameters or "model_parameters.spice")
-    return includes(COIL, TOP, card) + control(f"pre_set osdi = {OSDI}")
+    # ngspice lowercases the value of a set variable, quoted or not, so the path goes into pre_osdi itself
+    return includes(COIL, TOP, card) + control(f"pre_osdi {OSDI}")
 
 
 def s21_db(path):

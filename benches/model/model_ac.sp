@@ -1,5 +1,6 @@
 * hoatwin model, small signal
 .include run.spice
+* run.spice also loads the compiled model
 
 * the model holds no bias, so vdd is an ac ground and iref takes no reference current
 vdd vdd 0 0
@@ -10,7 +11,6 @@ rport1 e1 p1 50
 rport2 p2 0 50
 
 .control
-pre_osdi $osdi
 ac lin $&points $&start $&stop
 if $sim_status <> 0
   echo "error: ac run of the model failed"

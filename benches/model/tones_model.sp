@@ -1,5 +1,6 @@
 * hoatwin tones into the core model
 .include run.spice
+* run.spice also loads the compiled model
 
 * the model holds no bias
 vdd vdd 0 0
@@ -12,7 +13,6 @@ rload rfout 0 50
 .options method=gear reltol=1e-4
 
 .control
-pre_osdi $osdi
 save v(emf) v(rfout)
 
 * gear damps the 5.25 GHz tank unless the step stays at 4 ps or less

@@ -119,13 +119,13 @@ drawn with the Python that carries the klayout module, $PYTHON_EXE.
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the core into build/gds/hoatwin_core.gds |
+| `make layout` | draws the core and the buffer into build/gds/hoatwin_core.gds and build/gds/hoatwin_buffer.gds |
 | `make model` | compiles model/hoatwin_core.va with OpenVAF into build/model/hoatwin_core.osdi |
-| `make typical` | simulates the IP at the typical corner with every bench and prints the figures |
+| `make typical` | simulates the IP and the receiver at the typical corner with every bench and prints the figures |
 | `make test` | unit tests, then `signoff run` on every configuration in signoff/ (what CI calls) |
 | `make crossings` | runs outside CI: sparam, noise and op at the crossings of process, passives, supply and temperature, and the S-parameters with the supply fed through 1 nH and 0.2 ohm, into build/crossings/table.md |
 | `make mismatch` | runs outside CI: 100 fixed-seed mismatch samples of sparam and op at tt, into build/mismatch/summary.md |
-| `make layout-png` | redraws doc/layout.png from the GDS with layout/plot.py |
+| `make layout-png` | redraws doc/layout.png and doc/buffer.png from the GDS with layout/plot.py |
 | `make linearity` | runs outside CI: a two-tone power sweep of the model at each corner, with the parameters of the last sign-off run, into build/linearity/summary.md |
 | `make datasheet` | redraws the plots of doc/datasheet.rst from build/signoff/hoatwin, build/mismatch and build/linearity |
 | `make touchstone` | writes 50 ohm S-parameters of the extracted core per corner into build/touchstone/hoatwin_CORNER.s2p |
@@ -141,9 +141,9 @@ everything that failed is on the pending list.
 |---|---|
 | ip/ | the SPICE subcircuits |
 | model/ | hoatwin_core.va, the Verilog-A model of the core |
-| layout/ | core.py, the script that draws the core and gives its trace and via figures, and plot.py, which draws doc/layout.png |
-| benches/ | ngspice decks: sparam, noise, concurrent, op, mirror_loop, and the crossing configuration |
-| hoatwin/ | measurement code: rf.py (S-parameters, mu, NF), tones.py (tone gains, supply power), linearity.py (two-tone products, IIP3, cross-band point), loop.py (mirror loop return ratio), model.py (the model bench: fit, model runs and their comparison with the transistors), crossings.py, mismatch.py and sweeps.py (the runs outside CI), plots.py and touchstone.py (datasheet plots and S-parameter files) |
-| signoff/ | the two sign-off configurations, the locked rows and the pending list |
+| layout/ | core.py and buffer.py, the scripts that draw the core and the buffer and give their trace and via figures, and plot.py, which draws doc/layout.png and doc/buffer.png |
+| benches/ | ngspice decks: sparam, noise, concurrent, op, mirror_loop, the receiver decks rx_ac, rx_passive, rx_noise, rx_blocker and rx_supply with the bench mixer load mixer_load.spice, buffer_op for the buffer alone, the model bench's decks in benches/model/, and the crossing configuration |
+| hoatwin/ | measurement code: rf.py (S-parameters, mu, NF), tones.py (tone gains, supply power), linearity.py (two-tone products, IIP3, the envelope's gain course, the cross-band point), loop.py (mirror loop return ratio), model.py (the model bench: fit, model runs and their comparison with the transistors), receiver.py (receiver gain, isolation, buffer input admittance, blocker and idle figures), crossings.py, mismatch.py and sweeps.py (the runs outside CI), plots.py and touchstone.py (datasheet plots and S-parameter files) |
+| signoff/ | the three sign-off configurations (the IP and receiver, the core alone, the buffer alone), the locked rows and the pending list |
 | tests/ | unit tests, their decks in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet with its plots, design review, design notes |
