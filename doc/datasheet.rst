@@ -6,7 +6,9 @@ single-ended npn13G2 cascode with inductive emitter degeneration amplifies
 2.40 to 2.48 GHz and 5.15 to 5.35 GHz at the same time, from one 50 ohm input
 into a 50 ohm load. It draws 9.6 mW from 1.8 V at tt on the extracted core
 (sign-off run under Performance). The IP is a drawn core of 430 by 262 um
-with five external coils.
+with five external coils. On a receiver chip it drives the I and Q mixers
+through hoatwin_buffer, a drawn output buffer of 122 by 125 um, and the two
+form the receiver top level hoatwin_rx (section Receiver output).
 
 Operating principle
 -------------------
@@ -87,10 +89,11 @@ The five corners of the sign-off are tt (1.8 V, 27 C), slow_cold (ss, wcs,
 Performance
 -----------
 
-Every figure below comes from one run, `signoff run signoff/hoatwin.toml` on
-2026-12-23 with the sources that this datasheet is committed with, which ended
-SIGNOFF PASS. Source E is the extracted core (capacitance only) with its coils
-and core traces, and M is the Verilog-A model fitted at the same corner. The
+Every figure below and in the sections that follow comes from one run,
+`signoff run signoff/hoatwin.toml` in the clean-clone CI run of commit f55dad8
+on 2026-12-23, which ended SIGNOFF PASS, unless a section names another run.
+Source E is the extracted cells (capacitance only) with the coils and the
+cells' own traces, and M is the Verilog-A model fitted at the same corner. The
 mismatch rows take 10 fixed-seed samples at tt. Rows marked stretch are
 printed and gate nothing.
 
@@ -113,8 +116,11 @@ S21 at 2.44 GHz, 10 samples (dB)       >= 10           18.21                    
 S21 at 5.25 GHz, 10 samples (dB)       >= 8            13.15                                                     E
 model S21 error at 2.44 GHz (dB)       <= 1            0.024           0.044      0.029     0.012      0.011     M
 model S21 error at 5.25 GHz (dB)       <= 1            0.045           0.076      0.074     0.010      0.022     M
-IIP3 at 2.44 GHz (dBm), stretch        >= -12          -6.92           -7.72      -6.98     -6.13      -5.86     M
-cross-band 1 dB point (dBm), stretch   >= -15          -11.86          -12.01     -10.81    -12.42     -11.74    M
+blocker error at -20 dBm (dB)          <= 0.5          0.048           0.010      0.061     0.048      0.074     M
+blocker error at -15 dBm (dB)          <= 0.5          0.105           0.330      0.078     0.485      0.033     M
+blocker error at -10 dBm (dB)          <= 0.5          0.017           0.018      0.018     0.051      0.015     M
+IIP3 at 2.44 GHz (dBm), stretch        >= -12          -8.05           -8.72      -7.55     -7.78      -6.61     M
+cross-band 1 dB point (dBm), stretch   >= -15          -10 (b.)        -10 (b.)   -10 (b.)  -10 (b.)   -10 (b.)  M
 VCE of Q1 (V)                          0.4 to 0.8      0.559           0.422      0.541     0.579      0.716     E
 VCE of Q2 (V)                          1.1 to 1.35     1.228           1.276      1.158     1.299      1.161     E
 VCE of Q1, 10 samples (V)              0.4 to 0.8      0.558 to 0.565                                            E
@@ -123,8 +129,9 @@ VCE of Q2, fast_hot at 1.71 V (V)      1.1 to 1.35                              
 mirror loop phase margin (deg)         >= 45           70.8            68.7       85.4      56.8       71.2      E
 =====================================  ==============  ==============  =========  ========  =========  ========  ======
 
-The rows up to the model rows are the specification's. The headroom rows and
-the mirror loop row are the project's own. Both lowest-mu figures sit at
+The rows up to the model's S21 rows are the specification's. The blocker
+error rows, the headroom rows and the mirror loop row are the project's own,
+and so are the receiver rows of section Receiver output. Both lowest-mu figures sit at
 0.1 GHz, where the output is almost fully reflective and mu follows
 1/abs(S22). Over 1 to 20 GHz the lowest mu lies at 20 GHz.
 S21 at 2.44 GHz is lowest at 2.40 GHz, and at 5.25 GHz lowest at 5.35 GHz.
@@ -182,8 +189,8 @@ node, the divider feeds vb2, the mirror is rmirror in series with lmirror to
 gnd, and the extracted wiring appears as capacitance to gnd at each net and
 between the 15 pairs that carry most of it.
 
-The model bench (command bench model in signoff/hoatwin.toml, hoatwin/model.py)
-fits the parameters at each corner from the extracted transistor core with its
+The model bench (command bench model in signoff/hoatwin.toml, hoatwin/model.py,
+with its ngspice decks in benches/model/) fits the parameters at each corner from the extracted transistor core with its
 coils, and writes them into its run folder as model_parameters.spice:
 
 * the MIM and resistor values are those of the kit at the corner, from one
@@ -202,6 +209,38 @@ coils, and writes them into its run folder as model_parameters.spice:
 At tt, g1 is 0.179 S, Cpi1 280 fF, Cmu1 155 fF, gm2 0.174 S, rb1 1.27 ohm,
 re1 0.36 ohm, rmirror 175 ohm and lmirror 0.30 uH.
 
+A strong blocker shifts the bias of the core through RB, the mirror node, Le,
+Q2 and self-heating, over times far longer than an RF period, and the
+transistors' gain falls. The cubic alone cannot show this, so the model
+carries an envelope term. An internal node follows x, the square of Q1's
+intrinsic vbe, through a low-pass of corner tenv made of a resistor and a
+capacitor inside the model, and ic1 is scaled by
+exp(kenv x^2/(abs(x) + xenv)). The scale is flat at small signal, so S21 and
+the third-order products stay those of the cubic. xenv is (nf VT)^2/4 from
+the card. kenv and tenv are fitted at each corner to the course of the
+2.44 GHz probe's gain (-40 dBm, Hann windows of 20 periods from 9 to 57 ns)
+under 5.25 GHz blockers at -20 and -10 dBm on the transistors, by a scan of
+kenv xenv followed by a damped Gauss-Newton fit. A third transient at
+-15 dBm, which the fit never sees, checks the result.
+
+=============================================  ======  =========  ========  =========  ========
+Figure                                         tt      slow_cold  slow_hot  fast_cold  fast_hot
+=============================================  ======  =========  ========  =========  ========
+kenv (1/V^2)                                   -341    -553       -242      -484       -212
+tenv (ns)                                      1.40    1.01       2.01      0.51       1.61
+rms error of the fit (dB)                      0.044   0.024      0.050     0.041      0.058
+transistors' gain change at -20 dBm (dB)       -0.137  -0.242     -0.116    -0.235     -0.061
+model's gain change at -20 dBm (dB)            -0.185  -0.232     -0.178    -0.187     -0.135
+transistors' gain change at -15 dBm (dB)       -0.330  -0.570     -0.313    -0.525     -0.149
+model's gain change at -15 dBm (dB)            -0.226  -0.240     -0.391    -0.040     -0.182
+transistors' gain change at -10 dBm (dB)       -0.482  -0.850     -0.580    -0.724     -0.169
+model's gain change at -10 dBm (dB)            -0.465  -0.833     -0.562    -0.672     -0.154
+=============================================  ======  =========  ========  =========  ========
+
+The blocker error rows of section Performance are the magnitudes of the
+differences in this table. The smallest margin is at fast_cold and -15 dBm
+(0.485 dB against 0.5 dB).
+
 .. figure:: model_s21.png
 
    S21 of the model (dashed) and of the extracted core from 0.1 to 10 GHz at
@@ -216,39 +255,42 @@ and prints the differences. The two-tone runs put 2.435 and 2.445 GHz at
 -40 dBm each, where the products of both fall 3 dB per dB of drive. The
 concurrent runs put 2.44 and 5.25 GHz at -30 dBm each. The blocker runs put
 the 2.44 GHz probe at -40 dBm beside a 5.25 GHz blocker swept from -30 to
-0 dBm in 2 dB steps. IIP3 is taken against the stronger of the two third-order
-products.
+0 dBm in 2 dB steps and at -15 dBm. IIP3 is taken against the stronger of the
+two third-order products.
 
 =============================================  ======  =========  ========  =========  ========
 Figure                                         tt      slow_cold  slow_hot  fast_cold  fast_hot
 =============================================  ======  =========  ========  =========  ========
-IIP3, model (dBm)                              -6.92   -7.72      -6.98     -6.13      -5.86
+IIP3, model (dBm)                              -8.05   -8.72      -7.55     -7.78      -6.61
 IIP3, transistors (dBm)                        -7.56   -8.47      -7.38     -7.31      -6.24
-IM3 error, model against transistors (dB)      1.25    1.46       0.79      2.35       0.76
-tone gain error at 2.44 GHz, both tones (dB)   0.039   0.068      0.033     0.049      0.018
-tone gain error at 5.25 GHz, both tones (dB)   0.055   0.101      0.077     0.045      0.020
-xcp1, model (dBm)                              -11.86  -12.01     -10.81    -12.42     -11.74
-xcp1 direction, model                          +1      +1         +1        +1         +1
-transistors' gain change at that xcp1 (dB)     -0.44   -0.74      -0.55     -0.65      -0.19
+IM3 error, model against transistors (dB)      1.00    0.55       0.35      0.93       0.74
+tone gain error at 2.44 GHz, both tones (dB)   0.002   0.027      0.013     0.014      0.019
+tone gain error at 5.25 GHz, both tones (dB)   0.020   0.067      0.059     0.003      0.011
+xcp1, model (dBm), a bound                     -10     -10        -10       -10        -10
+xcp1 direction, model                          -1      -1         -1        -1         -1
+transistors' gain change at -10 dBm (dB)       -0.48   -0.85      -0.58     -0.72      -0.17
 =============================================  ======  =========  ========  =========  ========
 
-The model agrees with the transistors on small-signal gain, on IM3 and on both
-tone gains of the concurrent run. It does not agree under a large blocker. The
-model's gain first falls by about 0.05 dB near a -22 dBm blocker and then
-rises, by 1 dB at the xcp1 above, whereas the transistors' gain falls by 0.19
-to 0.74 dB at the same blocker level. The cubic holds only while the blocker
-is small, and it leaves out the quasi-saturation of Q1 at the current peaks.
-The cross-band figure of the model is therefore not a property of the
-transistors. On the transistors at tt the gain moves by -0.14 dB at a -20 dBm
-blocker, -0.44 dB at -12 dBm and -0.39 dB at -6 dBm (transient runs outside
-CI), so their 1 dB point lies above -6 dBm there.
+The model agrees with the transistors on small-signal gain, on IM3, on both
+tone gains of the concurrent run, and within 0.5 dB on the gain change under a
+5.25 GHz blocker at -20, -15 and -10 dBm (section Model). Above -10 dBm no
+transistor run checks it, and its gain collapses there: at fast_hot it falls
+by 1.8 dB at -8 dBm and by more than 20 dB at -6 dBm, through the envelope
+and the input match feeding each other. The cross-band row is therefore read
+from the model only up to -10 dBm. There the gain has moved by less than
+1 dB at every corner, so xcp1 is printed as a bound of -10 dBm (xcp1_bound =
+1) with its reason in the bench log, and the row's limit of -15 dBm is met
+by the bound. The transistors' own gain change at that level is -0.17 to
+-0.85 dB.
 
 The IIP3 sweep comes from `make linearity`, which drives the model of each
-corner from -50 to -10 dBm per tone. The model holds the 3:1 slope up to -38
-dBm per tone at tt and slow_cold, -36 dBm at fast_cold and -34 dBm at slow_hot
-and fast_hot, with IIP3 within -7.92 to -5.54 dBm over those levels at the
-five corners. Above them the model's gain expands, so its products mean
-nothing there.
+corner from -50 to -20 dBm per tone with the parameters of the CI run above.
+The sweep stops at -20 dBm per tone, whose two tones peak like one -14 dBm
+tone, inside the levels that the blocker rows check. IIP3 at -40 dBm is
+-8.05, -8.72, -7.55, -7.78 and -6.61 dBm at tt, slow_cold, slow_hot,
+fast_cold and fast_hot. Both products keep the 3:1 slope within 0.5 dB up to
+-42 dBm per tone at tt, -28 at slow_cold, -26 at slow_hot, -44 at fast_cold
+and -46 at fast_hot, with IIP3 within -10.26 to -6.03 dBm over those levels.
 
 .. figure:: two_tone.png
 
@@ -262,7 +304,105 @@ nothing there.
 .. figure:: blocker.png
 
    Change of the 2.44 GHz gain of the model against 5.25 GHz blocker power
-   at the five corners, from the model bench.
+   at the five corners up to -10 dBm, the highest level at which the model
+   follows the transistors, and the transistors' change at -20, -15 and
+   -10 dBm (crosses), from the model bench.
+
+Receiver output
+---------------
+
+On a receiver chip hoatwin drives the RF transconductors of the I and Q
+mixers through hoatwin_buffer, a second drawn cell at rfout. Six 300 ohm rppd
+segments in parallel terminate rfout in 50 ohm to vdd, so the core sees the
+load that its tanks were tuned into, and rfout sits at vdd and biases an
+npn13G2 follower (Nx = 4, 1 mA). The follower drives mixout through 2 pF.
+Its tail is a mirror of ten Nx = 1 units fed from ibuf (100 uA, ratio 10).
+Under a strong 5.25 GHz blocker the mixer load takes about as much current at
+the peak as the tail carries, so an active pull-down is added: 150 ohm at the
+follower's collector (fcoll) senses its current, and 1 pF couples it into the
+tail bases, which sit behind 300 ohm from the bypassed ibuf node. 10 pF of
+local decoupling holds vdd where the termination and the follower return.
+hoatwin_rx is hoatwin with hoatwin_buffer on rfout, and carries the buffer's
+RF traces from layout/buffer.py (33.8 pH and 1.19 ohm from the rfout pin to
+the follower base, 9.29 pH and 0.883 ohm from the follower emitter to the
+mixout pin).
+
+======  ===========  =========================================================
+Port    Kind         Description
+======  ===========  =========================================================
+rfin    RF input     as hoatwin
+mixout  RF output    to the mixers' RF inputs, DC blocked by 2 pF
+vdd     supply       1.71 to 1.89 V, also feeds iref and ibuf
+gnd     ground       as hoatwin
+iref    bias input   250 uA, as hoatwin
+ibuf    bias input   100 uA, sourced from vdd into the buffer's tail mirror
+======  ===========  =========================================================
+
+The receiver benches load mixout with benches/mixer_load.spice, a bench part
+that is not delivered with the IP. Each of the two mixers has an RF
+transconductor of one npn13G2 (Nx = 2) with 500 ohm of rppd degeneration. Its
+base, the mixer input, is fed through 5 kohm of rppd from a diode-connected
+replica with the same degeneration carrying a 1.0 mA bench reference. Its
+collector goes into a switching pair whose bases sit at 2.45 V (the LO
+stopped at its crossing), from a 2.5 V bench supply. 50 fF at mixout stands
+for the route. The mixers' current is not counted in the IP's supply power.
+
+==================================================  ==========  ======  =========  ========  =========  ========
+Row                                                 Limit       tt      slow_cold  slow_hot  fast_cold  fast_hot
+==================================================  ==========  ======  =========  ========  =========  ========
+receiver gain at 2.44 GHz (dB)                      >= 10       18.11   18.21      15.20     19.92      17.46
+receiver gain at 5.25 GHz (dB)                      >= 8        13.13   14.34      11.82     13.80      11.72
+lowest gain, 2.40 to 2.48 GHz (dB)                              17.74   17.51      14.45     19.78      17.31
+lowest gain, 5.15 to 5.35 GHz (dB)                              13.04   14.17      11.63     13.72      11.66
+worst S11 at rfin in both bands (dB)                <= -7       -17.08  -13.48     -12.27    -12.20     -13.34
+worst NF at the mixer input, low band (dB)          <= 4.5      2.56    2.56       4.23      1.62       2.70
+worst NF at the mixer input, high band (dB)         <= 5.5      2.83    2.25       4.34      1.89       3.59
+notch (dB)                                          >= 15       25.28   24.09      24.27     25.61      25.97
+notch frequency (GHz)                                           3.375   3.225      3.220     3.555      3.545
+isolation at 2.44 GHz (dB)                                      100.4   101.6      97.2      104.4      99.9
+isolation at 3.845 GHz (dB)                                     103.9   101.0      97.1      112.4      108.9
+isolation at 5.25 GHz (dB)                                      88.0    87.4       84.0      92.2       88.8
+least isolation of the three (dB)                   >= 40       88.0    87.4       84.0      92.2       88.8
+lowest real part into the buffer (mS)               >= 0        18.80   17.27      16.41     21.22      20.64
+gain change under a -15 dBm blocker (dB)            <= 1        0.346   0.578      0.346     0.531      0.168
+collector-current change beside it (dB)                         0.433   0.643      0.410     0.636      0.268
+idle supply power (mW)                              <= 12       11.50
+VCE of the follower (V)                                         0.671   0.726      0.602     0.733      0.600
+VCE of the tail (V)                                             0.981   0.826      0.954     1.020      1.153
+buffer headroom, the smaller of the two (V)         >= 0.3      0.671   0.726      0.602     0.733      0.600
+==================================================  ==========  ======  =========  ========  =========  ========
+
+The receiver rows are the project's own, on the extracted core and buffer
+with their coils and traces. Gain is the voltage from the source's available
+voltage (half its emf) to the base of a mixer transconductor. NF comes from
+.noise with the source noiseless and includes the mixer devices, which ngspice
+leaves noisy; without their generators it is at most 0.005 dB lower. The
+buffer makes 10 to 23% of the output noise at 2.44 GHz and 36 to 50% at
+5.25 GHz over the corners, most of it at slow_hot. Isolation is the reverse transfer from a 50 ohm source at
+mixout, with the mixer load attached, to 50 ohm at rfin. The admittance into
+the buffer is read at rfout with the mixer load attached from 0.1 to 20 GHz,
+and its real part is lowest at 20 GHz at every corner. Together with the
+core's mu above 1 this makes the pair stable. The blocker row is the
+magnitude of the change of the 2.44 GHz probe's gain (-40 dBm) at the mixer
+input under a -15 dBm blocker at 5.25 GHz, from a transistor transient, with
+the change of the transconductors' collector current at 2.44 GHz beside it.
+Under that blocker the transconductor's VCE stays at or under 1.50 V and its
+base-collector junction forward by 0.20 V at most, and the follower's VCE
+falls to 0.33 V at its lowest (fast_hot). The supply power counts vdd, iref
+and ibuf, from 20 ns of an idle transient at tt. Over the 10 mismatch samples
+at tt the receiver gain is 17.86 to 18.41 dB at 2.44 GHz and 12.93 to
+13.43 dB at 5.25 GHz.
+
+.. figure:: rx_gain.png
+
+   Receiver gain from the source's available voltage to the mixer input from
+   0.1 to 10 GHz at the five corners, extracted core and buffer with the
+   bench mixer load.
+
+`signoff run signoff/hoatwin_buffer.toml` passes DRC with no error, LVS and
+extraction of the buffer, and holds its headroom on the buffer alone, fed
+from 50 ohm at rfout and loaded with the mixer load, at every corner (0.600 V
+at fast_hot).
 
 Mismatch
 --------
@@ -327,3 +467,14 @@ The core passes DRC with no error, LVS and extraction in
 `signoff run signoff/hoatwin_core.toml`. Only capacitance is extracted, so the
 series L and R of the RF traces inside the core come from layout/core.py and
 are added to the coils.
+
+.. figure:: buffer.png
+
+   The drawn buffer, 122 by 125 um, with the termination on the rfout bar at
+   the left, the follower and its pull-down in the middle, the tail row along
+   the bottom, the coupling MIM at the mixout pin on the right and the
+   decoupling along the top.
+
+The buffer passes DRC with no error, LVS and extraction in
+`signoff run signoff/hoatwin_buffer.toml`, and the series L and R of its RF
+traces from layout/buffer.py are in hoatwin_rx.

@@ -7,6 +7,11 @@ npn13G2, rppd and MIM model cards, without circuit simulation, and reported
 faults with a failing case. A second reading of the plan added case S1. After
 the first cut, the layout and model steps of the plan were reviewed once more
 against the model cards and the landed netlists, which added cases L1 to L5.
+The output buffer, the power-down mode with the RF input's ESD diodes, and a
+large-signal law for the model were reviewed once before they were built, by
+hand arithmetic and small decks of the kit's model cards, which added cases
+B1 to B5. B1 and B2 belong to the power-down mode and the ESD diodes, which
+are not built yet and stand in signoff/pending (power_down and esd_input).
 The plan was fixed for every finding and no limit of the specification was
 eased.
 
@@ -178,3 +183,62 @@ eased.
        per-unit stacks therefore stay out of the rsil target, which is 40
        times Le, its leads and its trace for each Qref pair.
      - unit test of the via ratio; op at every corner (Ic1/IREF 18.7 to 19.7)
+   * - B1
+     - The kit's nmoscl_2 clamp from vdd to gnd is a thin-oxide device that
+       leaks 0.53 uA at tt and 30 uA at fast devices, 105 C and 1.89 V, which
+       would break a 10 uA standby current and the sleep time at fast_hot.
+     - high
+     - No clamp in the IP. The clamp that closes the positive ESD path
+       belongs to the chip's pad ring and is an integration requirement.
+     - not built yet: standby_current at every corner, pending under
+       esd_input and power_down
+   * - B2
+     - With en low and only the divider's return opened, vb2 stays at vdd,
+       Q2 holds mid one Vbe below it, and Q1's VCE reaches 1.73 V at fast
+       devices, 105 C and 1.89 V, above the card's vce_max of 1.6 V. Opening
+       the top instead puts all of vdd on Q2.
+     - high
+     - Both ends of the divider switched, and a standby divider of rhigh
+       holds vb2 near 0.65 vdd while off, with the follower and its tail
+       split the same way.
+     - not built yet: off_state_soa at every corner with and without a
+       0 dBm tone, pending under power_down
+   * - B3
+     - A bounded law for Q1 with g1 to g3 held differs from the cubic by
+       only +0.12 dB at a -15 dBm blocker, where the model had to lose about
+       0.8 dB to follow the transistors, which compress through the bias that
+       the blocker shifts.
+     - medium
+     - An envelope term in the model: the low-passed square of Q1's vbe
+       scales its transconductance, fitted at each corner to transistor
+       transients under -20 and -10 dBm blockers and checked at -15 dBm. The
+       cross-band row is read only up to the highest level that the checks
+       hold, and is printed as a bound above it.
+     - rows model_blocker_m20, model_blocker_m15 and model_blocker_m10 at
+       every corner in the CI run of f55dad8 (0.485 dB at worst, fast_cold
+       at -15 dBm); xcp1 a bound at -10 dBm at every corner; S21 error
+       0.076 dB and IM3 error 1.00 dB at worst
+   * - B4
+     - The first bench mixer load (base from 1.0 V through 5 kohm, 100 ohm of
+       degeneration) sat at 0.90 to 1.90 mA over the corners and had a linear
+       range under the blocker's peak at mixout, so the mixer base barely
+       moved while the transconductors' current dropped 1.6 dB, and
+       rx_blocker would have passed on a compressing receiver.
+     - medium
+     - Each transconductor is biased from a replica carrying a 1.0 mA bench
+       reference, with 500 ohm of degeneration, and rx_blocker prints the
+       collector-current change beside the base-voltage change.
+     - row rx_blocker at every corner in the CI run of f55dad8: 0.578 dB at
+       worst (slow_cold), collector current 0.643 dB there
+   * - B5
+     - Wake and sleep read on tone gains at the 4 ps step, with the model's
+       three blocker transients and rx_blocker, would take about 10,500 s of
+       CPU, at least 22 minutes of CI on 8 jobs.
+     - medium
+     - Wake and sleep are read on the bias at a coarse step, off-state tone
+       runs stop near 300 ns, and the tone run through a whole wake is a
+       make target outside CI.
+     - CI wall time of f55dad8 on a clean clone: 429 s in all, with the
+       spec step of signoff/hoatwin.toml 195 s and its faults 142 s, and the
+       rx_blocker bench 32 to 39 s per corner when run alone. The power-down benches are not
+       built yet.

@@ -438,8 +438,7 @@ def draw_blocker(curves, source, path):
     axis.grid(True, lw=0.3)
     axis.legend(fontsize=7, loc="lower left")
     finish(figure, f"{model.CONCURRENT[0] / 1e9:g} GHz gain under a blocker, probe at {model.PROBE_DBM:g} dBm",
-           source, path, f"model up to the highest level where it follows the transistors, fitted to the "
-                         f"{source.caption()}")
+           source, path, f"model fitted to the {source.caption()}")
 
 
 def draw_rx_gain(curves, source, path):
@@ -454,7 +453,8 @@ def draw_rx_gain(curves, source, path):
     axis.set_ylabel("gain to the mixer input (dB)")
     axis.grid(True, lw=0.3)
     axis.legend(fontsize=7, loc="lower right")
-    finish(figure, "Receiver gain, source's available voltage to the mixer transconductor base", source, path)
+    finish(figure, "Receiver gain, source's available voltage to the mixer transconductor base", source, path,
+           f"extracted core and buffer with the bench mixer load, run {source.runs}")
 
 
 # plot name: source folder, reader, drawer

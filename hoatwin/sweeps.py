@@ -20,7 +20,9 @@ ORIGIN = "parameters_from.txt"
 SWEEP = "two_tone_sweep.csv"
 SUMMARY = "summary.md"
 
-LEVELS_DBM = tuple(range(-50, -9, 2))
+# two tones at -20 dBm each peak like one -14 dBm tone, inside the blocker levels at which the
+# model's envelope term follows the transistors. above about -18 dBm per tone its gain collapses
+LEVELS_DBM = tuple(range(-50, -19, 2))
 PROCESSES = 4
 
 # the third-order range: both products rise this many dB per dB of drive, within the tolerance

@@ -15,7 +15,9 @@ On the receiver chip the IP drives the RF transconductors of the I and Q
 mixers through hoatwin_buffer, a second drawn cell. A 50 ohm rppd termination
 to vdd loads rfout, so the core sees the load its tanks were tuned into and
 rfout biases an npn13G2 emitter follower. The follower drives mixout through a
-coupling MIM, and its tail mirror takes its own reference current, ibuf.
+coupling MIM. Its tail mirror takes its own reference current, ibuf, and an
+active pull-down (150 ohm at the follower collector, 1 pF to the tail bases)
+keeps the follower in current under a strong blocker.
 hoatwin_rx is the receiver top level, hoatwin with the buffer on rfout.
 
 ```
@@ -67,12 +69,14 @@ inner nets base, mid and vb2, which the operating-point bench probes.
 
 ## Results
 
-The figures below come from `signoff run signoff/hoatwin.toml`, as `make test`
-runs it, and agree with doc/datasheet.rst, which gives the same run in full.
-Rows from the extracted core (capacitance only, with the coil leads and the
-core's RF traces from layout/core.py in series with the coils) are marked E,
-and rows from the Verilog-A model fitted at the same corner are marked M.
-Mismatch is 10 fixed-seed samples at tt.
+The figures below come from `signoff run signoff/hoatwin.toml` in the clean-clone
+CI run of commit f55dad8, as `make test` runs it, and agree with
+doc/datasheet.rst, which gives the same run in full. Rows from the extracted
+cells (capacitance only, with the coil leads and the RF traces from
+layout/core.py and layout/buffer.py in series) are marked E, and rows from
+the Verilog-A model fitted at the same corner are marked M. The receiver rows
+are on hoatwin_rx driving the bench mixer load. Mismatch is 10 fixed-seed
+samples at tt.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -93,8 +97,22 @@ Mismatch is 10 fixed-seed samples at tt.
 | mirror loop phase margin (deg) | >= 45 | 70.8 | 68.7 | 85.4 | 56.8 | 71.2 | E |
 | model S21 error at 2.44 GHz (dB) | <= 1 | 0.024 | 0.044 | 0.029 | 0.012 | 0.011 | M |
 | model S21 error at 5.25 GHz (dB) | <= 1 | 0.045 | 0.076 | 0.074 | 0.010 | 0.022 | M |
-| IIP3 at 2.44 GHz (dBm), stretch | >= -12 | -6.92 | -7.72 | -6.98 | -6.13 | -5.86 | M |
-| cross-band 1 dB point (dBm), stretch | >= -15 | -11.86 | -12.01 | -10.81 | -12.42 | -11.74 | M |
+| model blocker error at -20 dBm (dB) | <= 0.5 | 0.048 | 0.010 | 0.061 | 0.048 | 0.074 | M |
+| model blocker error at -15 dBm (dB) | <= 0.5 | 0.105 | 0.330 | 0.078 | 0.485 | 0.033 | M |
+| model blocker error at -10 dBm (dB) | <= 0.5 | 0.017 | 0.018 | 0.018 | 0.051 | 0.015 | M |
+| IIP3 at 2.44 GHz (dBm), stretch | >= -12 | -8.05 | -8.72 | -7.55 | -7.78 | -6.61 | M |
+| cross-band 1 dB point (dBm), stretch, bound | >= -15 | -10 | -10 | -10 | -10 | -10 | M |
+| receiver gain at 2.44 GHz (dB) | >= 10 | 18.11 | 18.21 | 15.20 | 19.92 | 17.46 | E |
+| receiver gain at 5.25 GHz (dB) | >= 8 | 13.13 | 14.34 | 11.82 | 13.80 | 11.72 | E |
+| worst S11 of the receiver (dB) | <= -7 | -17.08 | -13.48 | -12.27 | -12.20 | -13.34 | E |
+| worst NF at the mixer input, 2.40 to 2.48 GHz (dB) | <= 4.5 | 2.56 | 2.56 | 4.23 | 1.62 | 2.70 | E |
+| worst NF at the mixer input, 5.15 to 5.35 GHz (dB) | <= 5.5 | 2.83 | 2.25 | 4.34 | 1.89 | 3.59 | E |
+| receiver notch (dB) | >= 15 | 25.28 | 24.09 | 24.27 | 25.61 | 25.97 | E |
+| isolation, mixout to rfin, least of three (dB) | >= 40 | 87.98 | 87.40 | 84.00 | 92.22 | 88.83 | E |
+| lowest real part into the buffer (mS) | >= 0 | 18.80 | 17.27 | 16.41 | 21.22 | 20.64 | E |
+| 2.44 GHz gain change, -15 dBm blocker (dB) | <= 1 | 0.346 | 0.578 | 0.346 | 0.531 | 0.168 | E |
+| receiver idle supply power (mW) | <= 12 | 11.50 | | | | | E |
+| buffer headroom (V) | >= 0.3 | 0.671 | 0.726 | 0.602 | 0.733 | 0.600 | E |
 
 Both lowest-mu figures sit at the ends of their spans, at 0.1 and at 20 GHz,
 where the output is almost fully reflective and mu follows 1/abs(S22). VCE of
@@ -102,12 +120,19 @@ Q2 at fast devices, 105 C and 1.71 V is 1.118 V, a row of the project's own.
 Over the mismatch samples the lowest S21 is 18.21 dB at 2.44 GHz and 13.15 dB
 at 5.25 GHz, VCE of Q1 stays within 0.558 to 0.565 V and VCE of Q2 within
 1.224 to 1.230 V. The model's S21 is within 0.08 dB of the transistors at both
-centres and every corner. Its cross-band figure is a gain expansion, and the
-transistors' gain at the same blocker level falls by 0.19 to 0.74 dB instead,
-so that figure holds for the model only (datasheet, section Linearity on the
-model). `signoff run signoff/hoatwin_core.toml` passes DRC, LVS
+centres and every corner. Its envelope term follows the transistors' gain
+change under a 5.25 GHz blocker within 0.5 dB at -20, -15 and -10 dBm, and
+the cross-band figure is read from the model only up to -10 dBm, so it is
+printed as a bound there at every corner (datasheet, section Linearity on the
+model). The receiver gain over the mismatch samples is 17.86 dB or more at
+2.44 GHz and 12.93 dB or more at 5.25 GHz. The noise at the mixer input
+includes the mixer devices, which add 0.005 dB at most. The buffer's
+headroom is the smaller of the follower's and the tail's collector-emitter
+voltage, and the isolation is the least of 2.44, 3.845 and 5.25 GHz.
+`signoff run signoff/hoatwin_core.toml` passes DRC, LVS
 and extraction of the core and holds VCE of Q1 on the core alone at every
-corner. The crossing runs and the 100-sample mismatch spread are recorded in
+corner. `signoff run signoff/hoatwin_buffer.toml` does the same for the buffer,
+with its headroom on the buffer alone. The crossing runs and the 100-sample mismatch spread are recorded in
 the design notes and the datasheet. What is not met or not built yet is
 listed in signoff/pending, which CI prints.
 
