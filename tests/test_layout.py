@@ -6,16 +6,18 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "ip" / "hoatwin.spice"
+RECEIVER = ROOT / "ip" / "hoatwin_rx.spice"
 
 
-def load_core():
-    spec = importlib.util.spec_from_file_location("core", ROOT / "layout" / "core.py")
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "layout" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-core = load_core()
+core = load_script("core")
+buffer = load_script("buffer")
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -71,19 +73,6 @@ def test_report_names_every_trace():
     report = core.via_report()
     for trace in core.traces():
         assert f"{trace} trace" in report
-
-
-RECEIVER = ROOT / "ip" / "hoatwin_rx.spice"
-
-
-def load_buffer():
-    spec = importlib.util.spec_from_file_location("buffer", ROOT / "layout" / "buffer.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-buffer = load_buffer()
 
 
 def trace_elements(path=RECEIVER):
