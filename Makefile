@@ -61,9 +61,10 @@ crossings: setup layout
 mismatch: setup layout
 	PATH=$(BIN):$$PATH python3 -m hoatwin.mismatch
 
-# outside ci: sparam at the five corners, written as build/touchstone/hoatwin_<corner>.s2p
+# outside ci: sparam and the noise parameter bench at the five corners, written as
+# build/touchstone/hoatwin_<corner>.s2p with the noise parameters from 1 to 8 GHz
 touchstone: setup layout
-	PATH=$(BIN):$$PATH signoff sim signoff/hoatwin.toml sparam --samples 0 -j 4 --out build/touchstone/runs
+	PATH=$(BIN):$$PATH signoff sim benches/touchstone.toml sparam noise_parameters --samples 0 -j 2 --out build/touchstone/runs
 	PATH=$(BIN):$$PATH python3 -m hoatwin.touchstone build/touchstone/runs build/touchstone
 
 # outside ci: two-tone input sweep of the model at the five corners, into build/linearity;

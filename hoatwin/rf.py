@@ -171,15 +171,31 @@ def lowest_mu(network, span, source):
 
 # noise
 
-def read_noise_raw(path):
-    """Frequency and {vector name: values} of an ngspice ascii raw file of a noise spectrum."""
+def read_raw_lines(path):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: missing")
     lines = path.read_text(errors="replace").split("\n")
     if not any(line.strip() for line in lines):
         raise MeasurementError(f"{path}: empty")
+    return lines
 
+
+def read_noise_raw(path):
+    """Frequency and {vector name: values} of an ngspice ascii raw file of a noise spectrum."""
+    return parse_noise_plot(read_raw_lines(path), Path(path))
+
+
+def read_noise_plots(path):
+    """[(frequency, {vector name: values})] for each plot of a raw file that appended writes made."""
+    lines = read_raw_lines(path)
+    starts = sorted({0, *(number for number, line in enumerate(lines) if line.startswith("Title:"))})
+    ends = [*starts[1:], len(lines)]
+    return [parse_noise_plot(lines[start:end], f"{path}, plot {count}")
+            for count, (start, end) in enumerate(zip(starts, ends), start=1)]
+
+
+def parse_noise_plot(lines, path):
     header = {}
     for number, line in enumerate(lines):
         if line.startswith(("Variables:", "Values:")):

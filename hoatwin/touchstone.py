@@ -2,11 +2,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-from hoatwin import rf
+import numpy as np
+
+from hoatwin import noise_parameters, rf
 
 LIMITS = Path("signoff/hoatwin.limits.toml")
 CORE = "hoatwin_core"
 BENCH = "sparam"
+NOISE_BENCH = "noise_parameters"
 PASSIVES = ("res", "cap", "hbt")
 
 
@@ -62,12 +65,29 @@ def corner_folder(runs, bench, corner):
 
 # conversion
 
-def comments(corner, description, folder, source):
+def comments(corner, description, folder, noise_folder, parameters, source):
     return "\n".join((
         f" Hoatwin S-parameters, port 1 rfin, port 2 rfout, 50 ohm, extracted core ({source}) with its coils",
         f" corner {corner}: {description}",
         f" run {folder}, bench benches/sparam.sp",
+        f" noise parameters from {parameters.sources} noiseless source impedances, run {noise_folder},",
+        f" bench benches/noise_parameters.sp, largest relative misfit of the fit {parameters.misfit:.1e}",
     ))
+
+
+def noise_block(parameters, last_frequency):
+    """Touchstone version 1 noise rows: frequency, NFmin (dB), |Gamma opt|, its angle (deg), Rn/Z0."""
+    frequency = parameters.frequency
+    # a reader starts the noise block at the first frequency below the last s-parameter row
+    if frequency[0] > last_frequency:
+        raise RunError(f"noise parameters start at {frequency[0] / 1e9:g} GHz, above the last "
+                       f"S-parameter frequency {last_frequency / 1e9:g} GHz")
+    gamma = parameters.gamma_opt(rf.Z0)
+    lines = ["! noise parameters: frequency, NFmin (dB), magnitude and angle (deg) of Gamma opt, Rn/50"]
+    for hertz, fmin, reflection, rn in zip(frequency, parameters.fmin, gamma, parameters.rn):
+        lines.append(f"{hertz:.1f} {10 * np.log10(fmin):.6f} {abs(reflection):.6f} "
+                     f"{np.degrees(np.angle(reflection)):.4f} {rn / rf.Z0:.6f}")
+    return "\n".join(lines) + "\n"
 
 
 def convert(runs, out, limits=LIMITS):
@@ -80,20 +100,23 @@ def convert(runs, out, limits=LIMITS):
     for corner in corners:
         (out / f"hoatwin_{corner}.s2p").unlink(missing_ok=True)
 
-    networks = {}
+    texts = {}
     for corner, description in corners.items():
         folder = corner_folder(runs, BENCH, corner)
+        noise_folder = corner_folder(runs, NOISE_BENCH, corner)
         network = rf.read_sparam(folder)
-        network.comments = comments(corner, description, folder, source)
-        networks[corner] = network
+        parameters = noise_parameters.noise_parameters(noise_folder)
+        network.comments = comments(corner, description, folder, noise_folder, parameters, source)
+        sparameters = network.write_touchstone(f"hoatwin_{corner}.s2p", return_string=True, form="ri",
+                                               skrf_comment=False, r_ref=rf.Z0, format_spec_A="{:.10e}",
+                                               format_spec_B="{:.10e}", format_spec_freq="{:.1f}")
+        texts[corner] = sparameters + noise_block(parameters, network.f[-1])
 
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for corner, network in networks.items():
+    for corner, text in texts.items():
         path = out / f"hoatwin_{corner}.s2p"
-        network.write_touchstone(str(path), form="ri", skrf_comment=False, r_ref=rf.Z0,
-                                 format_spec_A="{:.10e}", format_spec_B="{:.10e}",
-                                 format_spec_freq="{:.1f}")
+        path.write_text(text)
         written.append(path)
     return written
 

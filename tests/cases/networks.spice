@@ -39,3 +39,9 @@ rfeedback a b 1k
 gforward b 0 a 0 40m
 rout b 0 200
 .ends amplifier
+
+* the matched pad behind a lossless 1 nH series coil
+.subckt coil_pad a b
+l1 a m 1n
+xpad m b pad
+.ends coil_pad
