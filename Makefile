@@ -5,6 +5,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS := build/gds/hoatwin_core.gds
 BUFFER_GDS := build/gds/hoatwin_buffer.gds
+ESD_GDS := build/gds/hoatwin_esd.gds
+ESD_NETLIST := build/esd/hoatwin_esd.spice
 OSDI := build/model/hoatwin_core.osdi
 
 .PHONY: all setup layout layout-png model typical test unit signoff crossings mismatch touchstone linearity datasheet clean
@@ -25,8 +27,8 @@ $(OSDI): model/hoatwin_core.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# the drawn core and output buffer, each from its script
-layout: $(GDS) $(BUFFER_GDS)
+# the drawn core, output buffer and esd cell, each from its script
+layout: $(GDS) $(BUFFER_GDS) $(ESD_GDS) $(ESD_NETLIST)
 
 $(GDS): layout/core.py
 	$(KLAYOUT_PYTHON) layout/core.py $@
@@ -34,6 +36,14 @@ $(GDS): layout/core.py
 # the buffer takes its sheet and via figures from layout/core.py
 $(BUFFER_GDS): layout/buffer.py layout/core.py
 	$(KLAYOUT_PYTHON) layout/buffer.py $@
+
+$(ESD_GDS): layout/esd.py layout/core.py
+	$(KLAYOUT_PYTHON) layout/esd.py $@
+
+# magic extracts none of the kit's esd diodes, so the cell's netlist takes them from the kit's
+# klayout lvs deck and only the wiring capacitance from magic
+$(ESD_NETLIST): $(ESD_GDS) layout/esd_netlist.py
+	$(KLAYOUT_PYTHON) layout/esd_netlist.py $< $@
 
 # pictures of the drawn cells for the documents, committed
 layout-png: $(GDS) $(BUFFER_GDS)

@@ -19,6 +19,9 @@ DECKS = ROOT / "benches" / "model"
 COIL = ROOT / "ip" / "coil.spice"
 TOP = ROOT / "ip" / "hoatwin.spice"
 
+# the top level holds the esd cell beside the core, so the model runs carry it as the transistor runs do
+ESD_CELL = "esd_cell.spice"
+
 PORTS = ("rfin", "tank", "gate", "emit", "coll", "notch", "rfout", "vdd", "gnd", "iref")
 LABELLED = ("base", "mid", "vb2")
 NETS = PORTS + LABELLED
@@ -85,6 +88,23 @@ def core_body(text):
     if tuple(name.lower() for name in header) != PORTS:
         raise ModelError(f"hoatwin_core has ports {' '.join(header)}, the model {' '.join(PORTS)}")
     return [line for line in lines[1:] if line.strip() and not line.startswith("*")]
+
+
+def cell_block(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if not match:
+        raise ModelError(f"the netlist holds no subcircuit {name}")
+    return match.group(0)
+
+
+def write_esd_cell(folder, header, netlist):
+    """The esd cell of the netlist with the kit's diode models and the corner's temperature."""
+    lines = [line for line in Path(header).read_text().splitlines()
+             if "cornerDIO.lib" in line or line.lower().startswith(".temp")]
+    if len(lines) != 2:
+        raise ModelError(f"{header}: expected one cornerDIO.lib line and one .temp line")
+    text = "\n".join(lines + [cell_block(Path(netlist).read_text(), "hoatwin_esd"), ""])
+    (Path(folder) / ESD_CELL).write_text(text)
 
 
 def parse_core(text):
@@ -476,8 +496,11 @@ def model_settings(folder, parameters=None):
     if not OSDI.is_file():
         raise ModelError(f"{OSDI} is missing, build it with make model")
     card = Path(folder) / (parameters or "model_parameters.spice")
+    esd = Path(folder) / ESD_CELL
+    if not esd.is_file():
+        raise ModelError(f"{esd} is missing, the model bench writes it beside the model card")
     # ngspice lowercases the value of a set variable, quoted or not, so the path goes into pre_osdi itself
-    return includes(COIL, TOP, card) + control(f"pre_osdi {OSDI}")
+    return includes(esd, COIL, TOP, card) + control(f"pre_osdi {OSDI}")
 
 
 def s21_db(path):
@@ -800,6 +823,7 @@ def level_name(level):
 def bench(folder, header, netlist, corner, temperature):
     folder = Path(folder)
     core = parse_core(Path(netlist).read_text())
+    write_esd_cell(folder, header, netlist)
     runner = Runner()
     try:
         model_steps(folder, core, corner, temperature, runner, header, netlist)

@@ -52,7 +52,7 @@ COLUMNS = (
 # parameters of each corner
 
 def prepare(parameters, out, corner):
-    """Copies the corner's model card into its sweep folder, after checking that it is that corner's."""
+    """Copies the corner's model card and esd cell into its sweep folder, after checking that the card is that corner's."""
     card = Path(parameters) / corner / CARD
     if not card.is_file():
         raise SweepError(f"{card}: missing, so there are no model parameters for {corner}")
@@ -60,10 +60,15 @@ def prepare(parameters, out, corner):
     if not first.startswith("* hoatwin_core model at corner ") or f" at corner {corner}," not in first:
         raise SweepError(f"{card}: '{first}' is not the hoatwin_core model card of corner {corner}")
 
+    esd = Path(parameters) / corner / model.ESD_CELL
+    if not esd.is_file():
+        raise SweepError(f"{esd}: missing, so the top level lacks its esd cell at {corner}")
+
     folder = Path(out) / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / SWEEP).unlink(missing_ok=True)
     shutil.copyfile(card, folder / CARD)
+    shutil.copyfile(esd, folder / model.ESD_CELL)
     (folder / ORIGIN).write_text(f"{Path(parameters) / corner}\n")
 
     # wrdata gives 9 significant digits by default, which reads a 4 ps step at 100 ns as 4.0005 ps and

@@ -3,6 +3,9 @@
 .subckt hoatwin rfin rfout vdd gnd iref
 xcore rfin tank gate emit coll notch rfout vdd gnd iref hoatwin_core
 
+* esd diodes at the pin
+xesd rfin vdd gnd hoatwin_esd
+
 * input tank, parallel with cg at 3.6 GHz
 xlg rfin tank coil l=1.316n ltrace=7.08p rtrace=22.0m
 

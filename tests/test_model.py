@@ -409,6 +409,52 @@ def test_envelope_needs_a_positive_knee():
         model.fit_envelope({-20: [0.0]}, lambda points: [], 0.0)
 
 
+ESD_HEADER = """* tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.option seed=1 noopiter
+.temp 105
+.param vdd=1.8
+"""
+ESD_NETLIST = """.subckt hoatwin_core rfin tank gate emit coll notch rfout vdd gnd iref
+x1 base emit cap_cmim l=9.99u w=9.99u
+.ends hoatwin_core
+.subckt hoatwin_esd rfin vdd gnd
+xd1 vdd rfin gnd diodevdd_2kv
+cw0 rfin gnd 1.7788e-14
+.ends hoatwin_esd
+"""
+
+
+def test_esd_cell_carries_the_diode_corner_and_temperature(tmp_path):
+    (tmp_path / "header.spice").write_text(ESD_HEADER)
+    (tmp_path / "cells.spice").write_text(ESD_NETLIST)
+    model.write_esd_cell(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    lines = (tmp_path / model.ESD_CELL).read_text().splitlines()
+    assert lines[0].endswith("cornerDIO.lib dio_tt")
+    assert lines[1] == ".temp 105"
+    assert lines[2] == ".subckt hoatwin_esd rfin vdd gnd"
+    assert lines[-1] == ".ends hoatwin_esd"
+    assert not any("hoatwin_core" in line or "hbt_typ" in line for line in lines)
+
+
+@pytest.mark.parametrize("header, netlist, message", [
+    (ESD_HEADER.replace("cornerDIO", "cornerRES"), ESD_NETLIST, "cornerDIO.lib"),
+    (ESD_HEADER.replace(".temp 105\n", ""), ESD_NETLIST, ".temp"),
+    (ESD_HEADER, ESD_NETLIST.split(".subckt hoatwin_esd")[0], "no subcircuit hoatwin_esd"),
+])
+def test_esd_cell_without_its_parts_fails(tmp_path, header, netlist, message):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text(netlist)
+    with pytest.raises(model.ModelError, match=message):
+        model.write_esd_cell(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def test_model_runs_need_the_esd_cell(tmp_path):
+    with pytest.raises(model.ModelError, match="esd_cell.spice is missing"):
+        model.model_settings(tmp_path)
+
+
 def test_tone_decks_take_at_most_two_tones(tmp_path):
     with pytest.raises(model.ModelError, match="one or two tones, not 3"):
         model.tone_settings(tmp_path, "transistors", [(1e9, -40), (2e9, -40), (3e9, -40)], 100e-9, "h", "n")

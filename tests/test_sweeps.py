@@ -16,10 +16,12 @@ CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 LEVELS = np.arange(-50.0, -9.0, 2.0)
 
 
-def card(parameters, corner, case="sweeps_card_tt.spice"):
+def card(parameters, corner, case="sweeps_card_tt.spice", esd=True):
     folder = parameters / corner
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(CASES / case, folder / sweeps.CARD)
+    if esd:
+        shutil.copy(CASES / "sweeps_esd_cell.spice", folder / sweeps.model.ESD_CELL)
 
 
 def product(slope, start):
@@ -49,6 +51,12 @@ def test_card_of_another_corner_fails(tmp_path):
         sweeps.prepare(tmp_path / "model", tmp_path / "out", "tt")
 
 
+def test_missing_esd_cell_fails(tmp_path):
+    card(tmp_path / "model", "tt", esd=False)
+    with pytest.raises(sweeps.SweepError, match="esd_cell.spice: missing"):
+        sweeps.prepare(tmp_path / "model", tmp_path / "out", "tt")
+
+
 def test_prepare_copies_the_card_and_drops_a_stale_sweep(tmp_path):
     card(tmp_path / "model", "tt")
     stale = tmp_path / "out" / "tt" / sweeps.SWEEP
@@ -56,6 +64,7 @@ def test_prepare_copies_the_card_and_drops_a_stale_sweep(tmp_path):
     stale.write_text("old\n")
     folder = sweeps.prepare(tmp_path / "model", tmp_path / "out", "tt")
     assert (folder / sweeps.CARD).read_text() == (CASES / "sweeps_card_tt.spice").read_text()
+    assert (folder / sweeps.model.ESD_CELL).read_text() == (CASES / "sweeps_esd_cell.spice").read_text()
     assert (folder / sweeps.ORIGIN).read_text().strip() == str(tmp_path / "model" / "tt")
     assert (folder / ".spiceinit").read_text().split("\n")[:2] == ["set num_threads=1", "set numdgt=10"]
     assert not stale.exists()
