@@ -9,7 +9,7 @@ ESD_GDS := build/gds/hoatwin_esd.gds
 ESD_NETLIST := build/esd/hoatwin_esd.spice
 OSDI := build/model/hoatwin_core.osdi
 
-.PHONY: all setup layout layout-png model typical test unit signoff crossings mismatch touchstone linearity datasheet clean
+.PHONY: all setup layout layout-png model typical test unit signoff crossings mismatch touchstone linearity hbm datasheet clean
 
 all: setup layout model
 
@@ -80,6 +80,11 @@ touchstone: setup layout
 # MODEL_RUN names another model bench folder to take the parameters from
 linearity: setup model
 	PATH=$(BIN):$$PATH python3 -m hoatwin.sweeps $(if $(MODEL_RUN),--parameters $(MODEL_RUN))
+
+# outside ci: a 2 kV human-body-model discharge of each polarity into rfin of the powered ip at tt,
+# with the chip's vdd pad clamp from the kit's i/o library, printed and kept in build/hbm
+hbm: setup layout
+	PATH=$(BIN):$$PATH signoff sim benches/hbm.toml hbm --corner tt --out build/hbm
 
 # datasheet plots in doc/, from build/signoff/hoatwin and the make mismatch and make linearity runs
 datasheet: setup

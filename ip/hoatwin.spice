@@ -10,7 +10,7 @@ xesd rfin vdd gnd hoatwin_esd
 xlg rfin tank coil l=1.316n ltrace=7.08p rtrace=22.0m
 
 * input series coil, sets the two reactance zeros
-xls tank gate coil l=2.085n ltrace=103p rtrace=1.06
+xls tank gate coil l=2.30n ltrace=103p rtrace=1.06
 
 * emitter degeneration, short wide leads because the dc drop reaches the mirror ratio
 xle emit gnd coil l=0.2156n lena=60 lenb=60 width=20 ltrace=5.23p rtrace=3.27m

@@ -71,3 +71,13 @@ def test_the_netlist_carries_every_capacitor():
     values = [float(line.split()[3]) for line in text.splitlines() if line.startswith("cw")]
     assert sum(values) == pytest.approx(64.635e-15, rel=1e-4)
     assert text.splitlines()[2] == ".subckt hoatwin_esd rfin vdd gnd"
+
+
+def test_instances_keep_the_schematic_names():
+    devices = esd_netlist.lvs_devices((CASES / "esd_lvs.cir").read_text())
+    text = esd_netlist.netlist(devices, [("rfin", "gnd", 1e-15)], "test.gds")
+    names = {line.split()[-1]: line.split()[0] for line in device_lines(text)}
+    assert names == {"diodevdd_2kv": "xdvdd", "diodevss_2kv": "xdvss"}
+    repeated = esd_netlist.netlist(devices + devices, [("rfin", "gnd", 1e-15)], "test.gds")
+    assert sorted(line.split()[0] for line in device_lines(repeated)) == [
+        "xdvdd_1", "xdvdd_2", "xdvss_1", "xdvss_2"]
