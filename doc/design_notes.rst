@@ -471,3 +471,227 @@ extracted core (seeds 1 to 100, 36 s). Both mismatch rows hold over all 100.
 
 The sigma of Ic1/IREF is 3.3% of its mean, below the 5.5% estimated in the
 plan for four Qref instances.
+
+ESD diodes at the RF input
+--------------------------
+
+The kit's diodevss_2kv (rfin to gnd) and diodevdd_2kv (rfin to vdd) sit in a
+drawn cell of their own, hoatwin_esd (layout/esd.py, 32 by 49 um), which the
+top level places at rfin. The two PCells stand side by side with their pad
+pins facing each other across a Metal2 strap, which is stacked up to the
+TopMetal2 rfin pin. The figures below come from the extracted core, buffer
+and ESD cell at each corner, through `signoff sim` with `-j 2`.
+
+Diodes that Magic cannot extract
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's own extraction stops on the kit's ESD diodes, because Magic
+extracts their wiring but no device. The cell's netlist is therefore written
+by `make layout` (layout/esd_netlist.py). The kit's KLayout LVS deck, run
+with --net_only, gives the two diodes. It writes each as a three-terminal
+device in the order collector, base, emitter, which is diodevdd_2kv as VSS,
+VDD, PAD and diodevss_2kv as VDD, VSS, PAD, and the generator puts them back
+into the kit's pin order VDD PAD VSS. Magic's capacitance-only extraction of
+the flattened GDS gives the wiring, 64.6 fF in all (13.8 fF from rfin to
+vdd, 17.8 fF from rfin to gnd and 33.0 fF from vdd to gnd). The generator
+stops on any other device and on capacitance at a net that is no port.
+`signoff run signoff/hoatwin_esd.toml` passes DRC, LVS and pex on this
+netlist, and holds the capacitance at rfin to at most 100 fF on the cell
+alone (81.3 to 87.7 fF over the corners).
+
+The strap from the rfin pin to the diodes is TopMetal2, 24 by 8 um (10 pH
+and 33 mohm, `layout/esd.py --report`). It is in series with the diodes
+alone, where it changes the impedance of the branch by 0.1% at 5.25 GHz, so
+it is not added to the netlist.
+
+Match moved by the diodes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the diodes at rfin and the landed values, the worst S11 became 1.4 to
+2.2 dB worse at tt and the fast corners and 0.8 to 1.5 dB better at the slow
+corners. The cell puts
+84.4 fF across rfin at tt, about 53 fF of junction and 31.6 fF of wiring.
+Most of the wiring lies inside the PCells, whose pad and supply combs
+interleave on Metal2 (27 fF for the two PCells alone), and the estimate of
+53 fF in the design review left it out. The noise figure moved by 0.06 dB or
+less. The landed figures are those of the clean-clone CI run of f55dad8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - worst S11, landed / diodes in (dB)
+     - NF low band, landed / diodes in (dB)
+     - NF high band, landed / diodes in (dB)
+   * - tt
+     - -17.07 / -14.86
+     - 2.26 / 2.25
+     - 1.83 / 1.81
+   * - slow_cold
+     - -13.50 / -14.29
+     - 2.28 / 2.28
+     - 1.51 / 1.48
+   * - slow_hot
+     - -12.29 / -13.81
+     - 3.50 / 3.49
+     - 2.67 / 2.61
+   * - fast_cold
+     - -12.19 / -10.29
+     - 1.49 / 1.48
+     - 1.29 / 1.30
+   * - fast_hot
+     - -13.32 / -11.94
+     - 2.32 / 2.31
+     - 2.21 / 2.22
+
+The input was retuned with the top-level coils alone, and Cg stays at
+1.80 pF. Lg from 1.27 to 1.37 nH and Ls from 1.98 to 2.45 nH were swept at
+the five corners, by rerunning the sparam and noise decks that signoff sim
+had written with the two coil values changed. The worst corner is fast_cold, which gains with Ls, against
+slow_hot and slow_cold, which lose, and Lg moves the two the other way. Ls
+went from 2.085 to 2.30 nH with Lg at 1.316 nH, which brings the worst S11
+back to -12.18 dB (fast_cold) against -12.19 dB landed. The larger coil
+raises the NF over 5.15 to 5.35 GHz at slow_hot from 2.61 to 2.75 dB, 0.08 dB
+above the landed design, and 2.35 nH would have gained 0.2 dB of S11 for
+another 0.04 dB of NF. Every locked row,
+every row of the project's own and every receiver row holds at the five
+corners and over the 10 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 2.44 / 5.25 GHz (dB)
+     - worst S11 (dB)
+     - NF low / high band (dB)
+     - notch (dB)
+   * - tt
+     - 18.49 / 13.36
+     - -18.50
+     - 2.29 / 1.90
+     - 25.14
+   * - slow_cold
+     - 18.03 / 13.96
+     - -13.36
+     - 2.31 / 1.57
+     - 23.58
+   * - slow_hot
+     - 15.00 / 11.36
+     - -12.68
+     - 3.53 / 2.75
+     - 23.74
+   * - fast_cold
+     - 20.80 / 14.66
+     - -12.18
+     - 1.51 / 1.36
+     - 25.76
+   * - fast_hot
+     - 18.35 / 12.56
+     - -13.32
+     - 2.35 / 2.30
+     - 26.12
+
+Model runs without the ESD cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the top level held hoatwin_esd, the model bench stopped on its first
+transistor run with "unknown subckt", because the bench's netlist holds only
+the cells that it lists. The model runs would have stopped too, because they
+take the top level and the model card but nothing from the netlist. The
+bench now lists hoatwin_esd beside hoatwin_core and writes esd_cell.spice
+into its folder: the ESD cell of the netlist with the kit's diode corner and
+the corner's temperature, which every model run includes, so the diodes are
+the same in the transistor and the model runs. `make linearity` copies the
+file with the model card. The model's S21 errors are 0.003 to 0.046 dB at
+2.44 GHz and 0.004 to 0.089 dB at 5.25 GHz, and its blocker errors 0.47 dB
+at most (fast_cold, -15 dBm).
+
+Pad cell read as a standard cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The HBM bench stopped with "the schematic of sg13g2_IOPadVdd has no .subckt",
+because signoff reads every sg13g2_ instance of a deck as a standard cell.
+The pad cell reaches the deck through a wrapper, benches/pad_clamp.spice,
+which benches/hbm.toml includes with the kit's I/O netlist. The operating
+point then found the matrix singular at the bulk of the cell's RC-trigger
+resistors, which take it from sub!, a node that stays local to each
+subcircuit unless it is declared global. The wrapper declares sub! global and
+ties it to gnd.
+
+Device vectors lost at reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the HBM bench, the diode currents of the second polarity first read 23 mA
+at time zero, because reset drops the device vectors from the save list. The
+save lines are repeated after reset.
+
+Unpowered HBM run
+~~~~~~~~~~~~~~~~~
+
+The HBM bench was first run on the unpowered IP, with vdd carrying only its
+own decoupling and the pad cell. The negative discharge ran, but the positive
+one stopped 0.67 ns into the pulse with "timestep too small" at a Q1
+instance. Ccouple had pulled the base to 0.97 V while mid sat at 0.03 V, so
+Q1 was deep in saturation, with its thermal node only 0.03 K above ambient.
+Gear with a reltol of 1e-3 and 1e-4, maxord 2, trapezoidal integration, a
+gmin of 1e-10, an rshunt of 1 Gohm and looser vntol and abstol all stopped
+within 0.03 ns of the same time. The bench therefore runs the powered IP,
+and the unpowered discharge is not recorded.
+
+HBM record
+~~~~~~~~~~
+
+`make hbm` discharges 100 pF charged to 2 kV of each polarity through
+7.5 uH and 1.5 kohm (a current rise of about 10 ns and a decay of 150 ns)
+into rfin of hoatwin with its coils, at tt. The IP is powered from a 1.8 V
+regulator of 1 ohm with 1 uF of board decoupling at the package pin and a
+bond wire of 1 nH and 0.2 ohm to vdd, and iref carries its 250 uA. The chip's
+vdd pad clamp is the kit's vdd pad cell, sg13g2_IOPadVdd (an RC-triggered
+hv NMOS clamp from vdd to gnd), in the bench only, and rfout is loaded by
+50 ohm. The kit's compact models are not qualified at ESD currents, so these
+figures are a record of the clamping path and not a rating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - +2 kV
+     - -2 kV
+   * - peak discharge current (A)
+     - 1.214
+     - -1.215
+   * - peak rfin voltage (V)
+     - 12.42
+     - -8.10
+   * - peak vdd (V)
+     - 2.62
+     - 1.81
+   * - peak current of diodevdd_2kv, rfin to vdd (A)
+     - 1.124
+     - -0.0003
+   * - peak current of diodevss_2kv, gnd to rfin (A)
+     - -0.090
+     - 1.215
+   * - peak current of the pad clamp (mA)
+     - 2.6
+     - 0.07
+   * - Q1 base-emitter voltage, lowest / highest (V)
+     - 0.41 / 1.05
+     - -3.02 / 0.85
+   * - Q1 base-collector voltage, lowest / highest (V)
+     - -0.58 / 0.87
+     - -3.75 / 0.50
+   * - Q1 collector-emitter voltage, lowest / highest (V)
+     - 0.12 / 1.03
+     - 0.35 / 1.81
+
+The positive discharge flows through diodevdd_2kv into vdd and on through
+the bond wire into the board's decoupling, so vdd rises by 0.8 V and the pad
+clamp takes only 2.6 mA. Most of the clamping voltage is the series
+resistance of the diode models (rs over the area, 8.3 ohm for diodevdd_2kv
+and 5.7 ohm for diodevss_2kv). At +2 kV rfin reaches 12.4 V, above the
+11.3 V breakdown of diodevss_2kv, which then carries 90 mA in reverse. At
+-2 kV the fall at rfin reaches the base of Q1 through the input tank, Ls and
+Ccouple while Le holds the emitter, and the base-emitter junction is reverse
+biased to -3.0 V about 5.5 ns into the pulse, beyond the card's vbe_max of
+1.6 V. The diodes at rfin do not limit that swing.
