@@ -5,9 +5,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS := build/gds/hoatwin_core.gds
 BUFFER_GDS := build/gds/hoatwin_buffer.gds
+ESD_GDS := build/gds/hoatwin_esd.gds
+ESD_NETLIST := build/esd/hoatwin_esd.spice
 OSDI := build/model/hoatwin_core.osdi
 
-.PHONY: all setup layout layout-png model typical test unit signoff crossings mismatch touchstone linearity datasheet clean
+.PHONY: all setup layout layout-png model typical test unit signoff crossings mismatch touchstone linearity hbm datasheet clean
 
 all: setup layout model
 
@@ -25,8 +27,8 @@ $(OSDI): model/hoatwin_core.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# the drawn core and output buffer, each from its script
-layout: $(GDS) $(BUFFER_GDS)
+# the drawn core, output buffer and esd cell, each from its script
+layout: $(GDS) $(BUFFER_GDS) $(ESD_GDS) $(ESD_NETLIST)
 
 $(GDS): layout/core.py
 	$(KLAYOUT_PYTHON) layout/core.py $@
@@ -34,6 +36,14 @@ $(GDS): layout/core.py
 # the buffer takes its sheet and via figures from layout/core.py
 $(BUFFER_GDS): layout/buffer.py layout/core.py
 	$(KLAYOUT_PYTHON) layout/buffer.py $@
+
+$(ESD_GDS): layout/esd.py layout/core.py
+	$(KLAYOUT_PYTHON) layout/esd.py $@
+
+# magic extracts none of the kit's esd diodes, so the cell's netlist takes them from the kit's
+# klayout lvs deck and only the wiring capacitance from magic
+$(ESD_NETLIST): $(ESD_GDS) layout/esd_netlist.py
+	$(KLAYOUT_PYTHON) layout/esd_netlist.py $< $@
 
 # pictures of the drawn cells for the documents, committed
 layout-png: $(GDS) $(BUFFER_GDS)
@@ -71,6 +81,11 @@ touchstone: setup layout
 # MODEL_RUN names another model bench folder to take the parameters from
 linearity: setup model
 	PATH=$(BIN):$$PATH python3 -m hoatwin.sweeps $(if $(MODEL_RUN),--parameters $(MODEL_RUN))
+
+# outside ci: a 2 kV human-body-model discharge of each polarity into rfin of the powered ip at tt,
+# with the chip's vdd pad clamp from the kit's i/o library, printed and kept in build/hbm
+hbm: setup layout
+	PATH=$(BIN):$$PATH signoff sim benches/hbm.toml hbm --corner tt --out build/hbm
 
 # datasheet plots in doc/, from build/signoff/hoatwin and the make mismatch and make linearity runs
 datasheet: setup
