@@ -3,7 +3,11 @@
 
 vdd vdd 0 {vdd}
 ibuf vdd ibuf 100u
-xdut rfout mixout vdd 0 ibuf hoatwin_buffer
+xdut rfout mixout vdd 0 ibuf en hoatwin_buffer
+
+* en held high through its driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 
 * the core's cout blocks dc, so the source sits at vdd and only the termination sets rfout
 vdrive drive 0 {vdd}

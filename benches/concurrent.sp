@@ -4,7 +4,11 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 250u
-xdut rfin rfout vdd 0 iref hoatwin
+xdut rfin rfout vdd 0 iref en hoatwin
+
+* en held high through its driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 
 * tones start at 20 ns and ramp up over 5 ns
 * each emf amplitude is 20 mV, so each tone offers -30 dBm to a 50 ohm input

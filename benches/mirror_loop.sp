@@ -13,7 +13,11 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref dc 250u ac 1
-xdut p1 p2 vdd 0 iref hoatwin
+xdut p1 p2 vdd 0 iref en hoatwin
+
+* en held high through its driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 
 * ports, 50 ohm to ground
 rport1 p1 0 50

@@ -8,7 +8,11 @@ vdd supply 0 {vdd}
 lfeed supply feed {lfeed}
 rfeed feed vdd {rfeed}
 iref vdd iref 250u
-xdut p1 p2 vdd 0 iref hoatwin
+xdut p1 p2 vdd 0 iref en hoatwin
+
+* en held high through its driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 
 * port 1 emf behind 50 ohm, port 2 load, both noiseless
 vport1 e1 0 dc 0 ac 1

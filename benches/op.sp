@@ -4,7 +4,11 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 250u
-xdut p1 p2 vdd 0 iref hoatwin
+xdut p1 p2 vdd 0 iref en hoatwin
+
+* en held high through its driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 
 * ports, 50 ohm to ground at dc
 rport1 p1 0 50

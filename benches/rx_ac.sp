@@ -7,8 +7,12 @@
 vdd vdd 0 {vdd}
 iref vdd iref 250u
 ibuf vdd ibuf 100u
-xdut p1 mixout vdd 0 iref ibuf hoatwin_rx
+xdut p1 mixout vdd 0 iref ibuf en hoatwin_rx
 xmix mixout 0 hoatwin_mixer_load
+
+* en held high through its driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 
 * port 1 at rfin, 1 V emf behind 50 ohm
 vport1 e1 0 dc 0 ac 1

@@ -7,8 +7,12 @@
 vdd vdd 0 {vdd}
 iref vdd iref 250u
 ibuf vdd ibuf 100u
-xdut rfin mixout vdd 0 iref ibuf hoatwin_rx
+xdut rfin mixout vdd 0 iref ibuf en hoatwin_rx
 xmix mixout 0 hoatwin_mixer_load
+
+* en held high through its driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 
 * emf amplitudes offer -40 dBm (probe) and -15 dBm (blocker) to a 50 ohm input, both ramped
 * over 5 ns from the operating point. the blocker's amplitude is the dc level of vblocker, so the

@@ -7,7 +7,11 @@
 vdd vdd 0 {vdd}
 iref vdd iref 250u
 ibuf vdd ibuf 100u
-xdut p1 mixout vdd 0 iref ibuf hoatwin_rx
+xdut p1 mixout vdd 0 iref ibuf en hoatwin_rx
+
+* en held high through its driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 
 * the mixer devices stay noisy: ngspice's vbic has no noise switch per instance to rely on, so
 * their noise is included in the nf (a small part, printed as nf_*_no_mixer_db without it)

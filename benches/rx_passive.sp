@@ -3,8 +3,12 @@
 
 vdd vdd 0 {vdd}
 ibuf vdd ibuf 100u
-xbuffer rfout mixout vdd 0 ibuf hoatwin_buffer
+xbuffer rfout mixout vdd 0 ibuf en hoatwin_buffer
 xmix mixout 0 hoatwin_mixer_load
+
+* en held high through its driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 
 * probe source at rfout through an ideal dc block, so rfout keeps the dc level that the
 * termination gives it, as on hoatwin_rx where cout blocks the core's collector

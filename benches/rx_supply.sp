@@ -9,9 +9,13 @@
 vdd vdd 0 {vdd}
 iref vdd iref 250u
 ibuf vdd ibuf 100u
-xdut rfin mixout vdd 0 iref ibuf hoatwin_rx
+xdut rfin mixout vdd 0 iref ibuf en hoatwin_rx
 xmix mixout 0 hoatwin_mixer_load
 rsource rfin 0 50
+
+* en held high through its driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 
 .options method=gear reltol=1e-4
 

@@ -19,9 +19,15 @@ DECKS = ROOT / "benches" / "model"
 COIL = ROOT / "ip" / "coil.spice"
 TOP = ROOT / "ip" / "hoatwin.spice"
 
-PORTS = ("rfin", "tank", "gate", "emit", "coll", "notch", "rfout", "vdd", "gnd", "iref")
+PORTS = ("rfin", "tank", "gate", "emit", "coll", "notch", "rfout", "vdd", "gnd", "iref", "en")
 LABELLED = ("base", "mid", "vb2")
-NETS = PORTS + LABELLED
+
+# en carries no signal in the model, so its wiring capacitance goes to the nets it couples to
+NETS = tuple(port for port in PORTS if port != "en") + LABELLED
+
+# power-down switches, conducting while en is high: the nmos gated by en and the pmos gated by the
+# inverter output. the model takes the conducting ones as resistors and leaves the others out
+SWITCHES = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 CENTRES = rf.CENTRES
 Z0 = rf.Z0
@@ -88,8 +94,8 @@ def core_body(text):
 
 
 def parse_core(text):
-    """MIMs, resistors and wiring capacitances of the core netlist, by their nets."""
-    mims, resistors, wires = [], [], []
+    """MIMs, resistors, switches and wiring capacitances of the core netlist, by their nets."""
+    mims, resistors, switches, wires = [], [], [], []
     devices = 0
     for line in core_body(text):
         fields = line.split()
@@ -109,15 +115,38 @@ def parse_core(text):
         nodes = [node.lower() for node in positional[:-1]]
         if model == "cap_cmim":
             mims.append((nodes[0], nodes[1], parameters["w"], parameters["l"]))
-        elif model in ("rppd", "rsil"):
+        elif model in ("rppd", "rsil", "rhigh"):
             resistors.append((model, nodes[0], nodes[1], parameters["w"], parameters["l"]))
+        elif model in SWITCHES:
+            if len(nodes) != 4:
+                raise ModelError(f"unparsed switch line: {line}")
+            size = " ".join(f"{key}={value}" for key, value in sorted(parameters.items()))
+            switches.append((model, *nodes[:3], size))
         elif model == "npn13g2":
             devices += 1
         else:
             raise ModelError(f"the model has no part for {model}: {line}")
     if not mims or not resistors or not devices:
         raise ModelError("the core netlist lacks mims, resistors or devices")
-    return {"mims": mims, "resistors": resistors, "wires": wires}
+    return {"mims": mims, "resistors": resistors, "switches": conducting(switches), "wires": wires}
+
+
+def conducting(switches):
+    """The switches that conduct with en high, as (model, drain, source, size)."""
+    inverted = {drain for model, drain, gate, source, _ in switches
+                if gate == "en" and model == "sg13_hv_pmos" and source == "vdd"}
+    found = []
+    for model, drain, gate, source, size in switches:
+        if gate == "en":
+            on = model == "sg13_hv_nmos"
+        elif gate in inverted:
+            on = model == "sg13_hv_pmos"
+        else:
+            raise ModelError(f"the {model} between {drain} and {source} has its gate on {gate}, "
+                             "neither en nor the inverted en")
+        if on:
+            found.append((model, drain, source, size))
+    return found
 
 
 def parse_value(text, line):
@@ -134,6 +163,10 @@ def mim_sizes(core):
 
 def resistor_sizes(core):
     return sorted({(model, width, length) for model, _, _, width, length in core["resistors"]})
+
+
+def switch_sizes(core):
+    return sorted({(model, size) for model, _, _, size in core["switches"]})
 
 
 # ngspice
@@ -244,9 +277,12 @@ TRANSISTOR_OUTPUTS = ("units_base.txt", "units_collector.txt", "mims.txt", "s21_
 
 
 def size_copies(core):
-    """sizes.spice of transistors.sp: one copy of each mim and resistor size, with the lists its loops take."""
+    """sizes.spice of transistors.sp: one copy of each mim, resistor and conducting switch size, with the
+    lists its loops take. each switch copy sits where its original does, source and bulk on its rail and
+    the gate on the other."""
     mims = range(len(mim_sizes(core)))
     resistors = range(len(resistor_sizes(core)))
+    switches = range(len(switch_sizes(core)))
     lines = []
     for index, (width, length) in zip(mims, mim_sizes(core)):
         lines.append(f"vmim_{index} mim_{index} 0 dc 0 ac 0\n")
@@ -254,9 +290,17 @@ def size_copies(core):
     for index, (model, width, length) in zip(resistors, resistor_sizes(core)):
         lines.append(f"vres_{index} res_{index} 0 {{resistor_probe}}\n")
         lines.append(f"xres_{index} res_{index} 0 0 {model} w={width} l={length}\n")
+    for index, (model, size) in zip(switches, switch_sizes(core)):
+        if model == "sg13_hv_nmos":
+            lines.append(f"vsw_{index} sw_{index} 0 {{resistor_probe}}\n")
+            lines.append(f"xsw_{index} sw_{index} vdd 0 0 {model} {size}\n")
+        else:
+            lines.append(f"vsw_{index} vdd sw_{index} {{resistor_probe}}\n")
+            lines.append(f"xsw_{index} sw_{index} 0 vdd vdd {model} {size}\n")
     lines.append(control(f"set mims = ( {' '.join(str(index) for index in mims)} )",
                          f"set mim_currents = ( {' '.join(f'i(vmim_{index})' for index in mims)} )",
-                         f"set resistors = ( {' '.join(str(index) for index in resistors)} )"))
+                         f"set resistors = ( {' '.join(str(index) for index in resistors)} )",
+                         f"set switches = ( {' '.join(str(index) for index in switches)} )"))
     return "".join(lines)
 
 
@@ -380,9 +424,10 @@ def reduce_network(branches, kept):
             for a in range(len(names)) for b in range(a + 1, len(names))}
 
 
-def resistor_branches(core, values):
+def resistor_branches(core, values, switches):
     branches = [(first, second, 1.0 / values[(model, width, length)])
                 for model, first, second, width, length in core["resistors"]]
+    branches += [(drain, source, 1.0 / switches[(model, size)]) for model, drain, source, size in core["switches"]]
     reduced = reduce_network(branches, set(NETS))
     resistances = {}
     for pair, conductance in reduced.items():
@@ -465,8 +510,8 @@ def write_parameters(path, parameters, corner):
     lines = [f"* hoatwin_core model at corner {corner}, written by hoatwin.model from the transistor core",
              ".model hoatwin_core_fit hoatwin_core"]
     lines += [f"+ {name}={parameters[name]:.10g}" for name in names]
-    lines += [".subckt hoatwin_core rfin tank gate emit coll notch rfout vdd gnd iref",
-              "ncore rfin tank gate emit coll notch rfout vdd gnd iref hoatwin_core_fit",
+    lines += [f".subckt hoatwin_core {' '.join(PORTS)}",
+              f"ncore {' '.join(PORTS)} hoatwin_core_fit",
               ".ends hoatwin_core", ""]
     Path(path).write_text("\n".join(lines))
 
@@ -502,11 +547,16 @@ def fit(folder, core, temperature, corner, runner=None):
     names = ["q1_units", "q2_units", "q1_gx", "q2_gx", "q1_gpi", "q2_gpi", "card_rbx", "card_re", "card_nf",
              "card_xrb", "card_xre"]
     names += [f"resistor_{index}" for index in range(len(resistor_sizes(core)))]
+    names += [f"switch_{index}" for index in range(len(switch_sizes(core)))]
     values = printed(log, names, "transistors.log")
 
     parameters = mim_branches(core, mim_values(folder, core))
     resistors = {size: values[f"resistor_{index}"] for index, size in enumerate(resistor_sizes(core))}
-    parameters.update(resistor_branches(core, resistors))
+    switches = {size: values[f"switch_{index}"] for index, size in enumerate(switch_sizes(core))}
+    for size, resistance in {**resistors, **switches}.items():
+        if not resistance > 0:
+            raise ModelError(f"transistors.log: the copy of {' '.join(size)} reads {resistance:g} ohm")
+    parameters.update(resistor_branches(core, resistors, switches))
     parameters.update(wire_parameters(core))
     frequency, units = unit_admittances(folder)
     parameters.update(device_parameters(values, frequency, units, temperature))

@@ -1,5 +1,5 @@
 * current mirror for q1, ratio 20
-.subckt hoatwin_mirror iref base gnd
+.subckt hoatwin_mirror iref base gnd enb bref
 
 * reference device, same emitter density as q1
 xqref_1 iref bref erefa gnd npn13G2 nx=1
@@ -45,4 +45,8 @@ xrtwin_20 tw19 bref gnd rppd w=1u l=7.6u
 xcbyp_1 iref gnd cap_cmim w=70u l=70u
 xcbyp_2 iref gnd cap_cmim w=70u l=70u
 xcbyp_3 iref gnd cap_cmim w=70u l=70u
+
+* mirror clamp, holds iref and so every q1 base at gnd while en is low. 1.2 kohm at tt empties the
+* bypass in tens of nanoseconds, and its drain adds under 0.1% to the 22 pF
+xclamp iref enb gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends hoatwin_mirror

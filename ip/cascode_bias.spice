@@ -1,11 +1,11 @@
 * cascode base divider, 29 equal rppd segments, 8.9 kohm
-.subckt hoatwin_cbias vdd vb2 gnd
+.subckt hoatwin_cbias vdd vb2 gnd en enb
 
 * the tap at 22 of 29 (0.759 vdd) centres vb2 between the q1 vce floor at slow devices, -40 C, 1.71 V
 * and the q2 vce floor at fast devices, 105 C, 1.71 V, which are 43 mV apart in vb2
 
 * top, 7 segments
-xrtop_1 vdd t1 gnd rppd w=2u l=2.1u
+xrtop_1 dtop t1 gnd rppd w=2u l=2.1u
 xrtop_2 t1 t2 gnd rppd w=2u l=2.1u
 xrtop_3 t2 t3 gnd rppd w=2u l=2.1u
 xrtop_4 t3 t4 gnd rppd w=2u l=2.1u
@@ -35,7 +35,35 @@ xrbot_18 b17 b18 gnd rppd w=2u l=2.1u
 xrbot_19 b18 b19 gnd rppd w=2u l=2.1u
 xrbot_20 b19 b20 gnd rppd w=2u l=2.1u
 xrbot_21 b20 b21 gnd rppd w=2u l=2.1u
-xrbot_22 b21 gnd gnd rppd w=2u l=2.1u
+xrbot_22 b21 dbot gnd rppd w=2u l=2.1u
+
+* switches at both ends of the divider, open while en is low. each adds to its end in the ratio
+* of the segment counts (77 and 237 ohm at tt, 7 to 22), so the tap stays at 22 of 29
+xswtop dtop enb vdd vdd sg13_hv_pmos w=120u l=0.45u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123.0u
+xswbot dbot en gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+
+* standby divider, holds vb2 near 0.65 vdd while the switches are open. with vb2 left at vdd q2 pulls
+* mid up to one vbe under it and q1 takes over 1.6 V, with vb2 at gnd q2 takes all of vdd
+xrstby_01 vdd s01 gnd rhigh w=0.5u l=68u
+xrstby_02 s01 s02 gnd rhigh w=0.5u l=68u
+xrstby_03 s02 s03 gnd rhigh w=0.5u l=68u
+xrstby_04 s03 s04 gnd rhigh w=0.5u l=68u
+xrstby_05 s04 s05 gnd rhigh w=0.5u l=68u
+xrstby_06 s05 s06 gnd rhigh w=0.5u l=68u
+xrstby_07 s06 vb2 gnd rhigh w=0.5u l=68u
+xrstby_08 vb2 s08 gnd rhigh w=0.5u l=68u
+xrstby_09 s08 s09 gnd rhigh w=0.5u l=68u
+xrstby_10 s09 s10 gnd rhigh w=0.5u l=68u
+xrstby_11 s10 s11 gnd rhigh w=0.5u l=68u
+xrstby_12 s11 s12 gnd rhigh w=0.5u l=68u
+xrstby_13 s12 s13 gnd rhigh w=0.5u l=68u
+xrstby_14 s13 s14 gnd rhigh w=0.5u l=68u
+xrstby_15 s14 s15 gnd rhigh w=0.5u l=68u
+xrstby_16 s15 s16 gnd rhigh w=0.5u l=68u
+xrstby_17 s16 s17 gnd rhigh w=0.5u l=68u
+xrstby_18 s17 s18 gnd rhigh w=0.5u l=68u
+xrstby_19 s18 s19 gnd rhigh w=0.5u l=68u
+xrstby_20 s19 gnd gnd rhigh w=0.5u l=68u
 
 * vb2 bypass, 5 pF in two units beside q2
 xcvb2_1 vb2 gnd cap_cmim w=40.8u l=40.8u

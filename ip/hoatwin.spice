@@ -1,7 +1,7 @@
 * hoatwin top level, drawn core and its five coils
 * ltrace and rtrace are the core's own rf traces to each coil, from layout/core.py --report
-.subckt hoatwin rfin rfout vdd gnd iref
-xcore rfin tank gate emit coll notch rfout vdd gnd iref hoatwin_core
+.subckt hoatwin rfin rfout vdd gnd iref en
+xcore rfin tank gate emit coll notch rfout vdd gnd iref en hoatwin_core
 
 * input tank, parallel with cg at 3.6 GHz
 xlg rfin tank coil l=1.316n ltrace=7.08p rtrace=22.0m

@@ -2,9 +2,11 @@
 // decks drive vdd at 0 V and give iref no reference current.
 `include "disciplines.vams"
 
-module hoatwin_core(rfin, tank, gate, emit, coll, notch, rfout, vdd, gnd, iref);
-    inout rfin, tank, gate, emit, coll, notch, rfout, vdd, gnd, iref;
-    electrical rfin, tank, gate, emit, coll, notch, rfout, vdd, gnd, iref;
+module hoatwin_core(rfin, tank, gate, emit, coll, notch, rfout, vdd, gnd, iref, en);
+    inout rfin, tank, gate, emit, coll, notch, rfout, vdd, gnd, iref, en;
+
+    // en switches the bias, which the model does not hold, so it has no signal behaviour here
+    electrical rfin, tank, gate, emit, coll, notch, rfout, vdd, gnd, iref, en;
 
     // labelled nets of the core
     electrical base, mid, vb2;

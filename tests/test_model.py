@@ -19,6 +19,7 @@ def test_core_parts_are_grouped_by_nets():
     assert len(core["mims"]) == 10
     assert ("iref", "base", "1u", "7.6u") in [(a, b, w, l) for _, a, b, w, l in core["resistors"]]
     assert ("erefa", "gnd", "2u", "2.09u") in [(a, b, w, l) for _, a, b, w, l in core["resistors"]]
+    assert ("s1", "vb2", "0.5u", "68u") in [(a, b, w, l) for _, a, b, w, l in core["resistors"]]
     assert len(core["wires"]) == 5
     assert model.mim_sizes(core)[0] == ("19.41u", "19.41u")
 
@@ -76,18 +77,56 @@ def test_reduction_of_series_and_parallel_paths():
     assert resistance == pytest.approx({("vb2", "vdd"): 250.0, ("gnd", "vb2"): 1000.0})
 
 
+RESISTORS = {("rppd", "1u", "7.6u"): 2000.0, ("rppd", "2u", "2.1u"): 300.0, ("rsil", "2u", "2.09u"): 12.0,
+             ("rhigh", "0.5u", "68u"): 2e5}
+
+
+def switch_values(core, top, bottom):
+    """On-resistances of the divider's top and bottom switch copies."""
+    values = {}
+    for model_name, size in model.switch_sizes(core):
+        values[(model_name, size)] = top if model_name == "sg13_hv_pmos" else bottom
+    return values
+
+
+def test_conducting_switches_follow_en():
+    core = model.parse_core(CORE.read_text())
+
+    # the inverter's pmos and the mirror clamp are off with en high, the inverter's nmos is on
+    assert sorted((name, drain, source) for name, drain, source, _ in core["switches"]) == [
+        ("sg13_hv_nmos", "dbot", "gnd"), ("sg13_hv_nmos", "net_9", "gnd"), ("sg13_hv_pmos", "dtop", "vdd")]
+    assert len(model.switch_sizes(core)) == 3
+
+
+def test_switch_on_a_stray_gate_fails():
+    text = CORE.read_text().replace("X24 iref net_9 gnd", "X24 iref base gnd")
+    with pytest.raises(model.ModelError, match="gate on base"):
+        model.parse_core(text)
+
+
 def test_resistor_branches_of_the_core():
     core = model.parse_core(CORE.read_text())
-    values = {("rppd", "1u", "7.6u"): 2000.0, ("rppd", "2u", "2.1u"): 300.0, ("rsil", "2u", "2.09u"): 12.0}
-    resistances = model.resistor_branches(core, values)
-    assert resistances == pytest.approx({"rfeed": 2000.0, "rtop": 600.0, "rbottom": 300.0})
+    switches = {key: 50.0 for key in model.switch_sizes(core)}
+    resistances = model.resistor_branches(core, RESISTORS, switches)
+
+    # 600 ohm and a 50 ohm switch from vdd, 300 ohm and a 50 ohm switch to gnd, each beside 200 kohm
+    assert resistances == pytest.approx({"rfeed": 2000.0, "rtop": 1 / (1 / 650.0 + 1 / 4e5),
+                                         "rbottom": 1 / (1 / 350.0 + 1 / 2e5)})
+
+
+def test_switch_copy_sets_its_end_of_the_divider():
+    core = model.parse_core(CORE.read_text())
+    for top, bottom in ((20.0, 80.0), (80.0, 20.0)):
+        resistances = model.resistor_branches(core, RESISTORS, switch_values(core, top, bottom))
+        assert resistances["rtop"] == pytest.approx(1 / (1 / (600.0 + top) + 1 / 4e5))
+        assert resistances["rbottom"] == pytest.approx(1 / (1 / (300.0 + bottom) + 1 / 2e5))
 
 
 def test_resistor_the_model_lacks_fails():
     core = model.parse_core(CORE.read_text().replace("X16 erefa gnd gnd rsil", "X16 emit gnd gnd rsil"))
-    values = {("rppd", "1u", "7.6u"): 2000.0, ("rppd", "2u", "2.1u"): 300.0, ("rsil", "2u", "2.09u"): 12.0}
+    switches = {key: 50.0 for key in model.switch_sizes(core)}
     with pytest.raises(model.ModelError, match="between emit and gnd"):
-        model.resistor_branches(core, values)
+        model.resistor_branches(core, RESISTORS, switches)
 
 
 # wiring
@@ -221,7 +260,7 @@ PARAMETERS = {
 WIRES = (["rfin", "tank", "gate", "emit", "coll", "notch", "rfout", "vdd", "iref", "base", "mid", "vb2"]
          + [f"{a}_{b}" for a, b in model.WIRE_PAIRS])
 
-REFERENCE = """.subckt reference rfin tank gate emit coll notch rfout vdd gnd iref
+REFERENCE = """.subckt reference rfin tank gate emit coll notch rfout vdd gnd iref en
 ccg rfin tank {cg}
 ccc gate base {ccouple}
 ccbe base emit {cbe}
@@ -285,6 +324,7 @@ def equivalence_deck(folder):
         ports = [f"{copy}_{node}" for node in model.PORTS]
         ports[model.PORTS.index("gnd")] = "0"
         lines.append(f"x{copy} {' '.join(ports)} {cell}")
+        lines.append(f"ren_{copy} {copy}_en 0 1k")
         lines.append(f"vsource_{copy} {copy}_emf 0 dc 0 ac 1")
         lines.append(f"rsource_{copy} {copy}_emf {copy}_rfin 50")
         for node, load in LOADS.items():
@@ -334,7 +374,7 @@ def envelope_deck(folder, amplitude):
     model.write_parameters(folder / "model_parameters.spice", parameters, "test")
     return "\n".join([
         "* envelope of a known sine", ".include model_parameters.spice",
-        "xm 0 0 gate 0 0 0 0 0 0 0 hoatwin_core",
+        "xm 0 0 gate 0 0 0 0 0 0 0 0 hoatwin_core",
         f"vgate gate 0 dc 0 sin(0 {amplitude} 1g)",
         ".control", f"pre_osdi {model.OSDI}", "tran 1p 20n 0 5p",
         "let envelope = v(n.xm.ncore#env)*1e-3",

@@ -4,7 +4,11 @@
 
 * the model holds no bias
 vdd vdd 0 0
-xdut rfin rfout vdd 0 iref hoatwin
+xdut rfin rfout vdd 0 iref en hoatwin
+
+* en has no signal behaviour in the model, so it rests on vdd's ac ground
+ren en vdd 1k
+
 * tones, raised over the first 5 ns
 btones emf 0 v = min(time/5e-09, 1)*(amplitude1*sin(6.283185307179586*frequency1*time) + amplitude2*sin(6.283185307179586*frequency2*time))
 rsource emf rfin 50

@@ -3,7 +3,12 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 250u
-xdut rfin rfout vdd 0 iref hoatwin
+xdut rfin rfout vdd 0 iref en hoatwin
+
+* en held high through its driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
 * tones, raised over the first 5 ns
 btones emf 0 v = min(time/5e-09, 1)*(amplitude1*sin(6.283185307179586*frequency1*time) + amplitude2*sin(6.283185307179586*frequency2*time))
 rsource emf rfin 50

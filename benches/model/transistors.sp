@@ -1,17 +1,21 @@
 * hoatwin model fit, transistor core with its coils
 .include run.spice
 
-* resistor copies sit at this dc, under the drop of any divider segment
+* resistor and switch copies sit at this dc, under the drop of any divider segment
 .param resistor_probe = 0.05
 .csparam resistor_probe = {resistor_probe}
 
 vdd vdd 0 {vdd}
 iref vdd iref 250u
 imirror 0 iref dc 0 ac 0
-xdut p1 p2 vdd 0 iref hoatwin
+xdut p1 p2 vdd 0 iref en hoatwin
 vport1 e1 0 dc 0 ac 0
 rport1 e1 p1 50
 rport2 p2 0 50
+
+* en held high through its driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 
 * one q1 and one q2 unit outside the core, held at its terminal voltages
 vq1_collector q1_collector 0 dc 0.6 ac 0
@@ -62,6 +66,10 @@ print q1_units q2_units q1_gx q2_gx q1_gpi q2_gpi card_rbx card_re card_nf card_
 foreach index $resistors
   let resistor_{$index} = resistor_probe/(-i(vres_{$index}))
   print resistor_{$index}
+end
+foreach index $switches
+  let switch_{$index} = resistor_probe/(-i(vsw_{$index}))
+  print switch_{$index}
 end
 
 alter vq1_base ac = 1

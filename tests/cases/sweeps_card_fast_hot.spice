@@ -2,6 +2,6 @@
 .model hoatwin_core_fit hoatwin_core
 + g1=0.179
 + g3=43.0
-.subckt hoatwin_core rfin tank gate emit coll notch rfout vdd gnd iref
-ncore rfin tank gate emit coll notch rfout vdd gnd iref hoatwin_core_fit
+.subckt hoatwin_core rfin tank gate emit coll notch rfout vdd gnd iref en
+ncore rfin tank gate emit coll notch rfout vdd gnd iref en hoatwin_core_fit
 .ends hoatwin_core

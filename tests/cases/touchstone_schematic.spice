@@ -1,3 +1,3 @@
 * hoatwin_core
-.subckt hoatwin_core rfin tank gate emit coll notch rfout vdd gnd iref
+.subckt hoatwin_core rfin tank gate emit coll notch rfout vdd gnd iref en
 .ends
