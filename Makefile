@@ -7,7 +7,7 @@ GDS := build/gds/hoatwin_core.gds
 BUFFER_GDS := build/gds/hoatwin_buffer.gds
 OSDI := build/model/hoatwin_core.osdi
 
-.PHONY: all setup layout layout-png model typical test unit signoff crossings mismatch touchstone linearity datasheet clean
+.PHONY: all setup layout layout-png model typical test unit signoff crossings mismatch touchstone linearity wake datasheet clean
 
 all: setup layout model
 
@@ -70,6 +70,12 @@ touchstone: setup layout
 # MODEL_RUN names another model bench folder to take the parameters from
 linearity: setup model
 	PATH=$(BIN):$$PATH python3 -m hoatwin.sweeps $(if $(MODEL_RUN),--parameters $(MODEL_RUN))
+
+# outside ci: 2.44 and 5.25 GHz tones at -30 dBm through a whole wake at tt, on the schematic,
+# their gains against time in build/wake/wake.md and build/wake/wake.png
+wake: setup
+	PATH=$(BIN):$$PATH signoff sim benches/wake.toml wake_tones --corner tt --schematic --samples 0 --out build/wake/runs
+	PATH=$(BIN):$$PATH python3 -m hoatwin.power wake build/wake/runs/spec/wake_tones/tt build/wake
 
 # datasheet plots in doc/, from build/signoff/hoatwin and the make mismatch and make linearity runs
 datasheet: setup

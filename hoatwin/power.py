@@ -36,6 +36,18 @@ OFF_STATE_STOP = 300e-9
 TONE_WINDOW = (20e-9, 100e-9)
 MAX_STEP = 4e-12
 
+# make wake: both tones at -30 dBm through a whole wake, gains in hann windows of whole periods
+WAKE_FILE = "wake_tones.txt"
+WAKE_COLUMNS = ("v(emf)", "v(mixout)", "v(en)", "v(vdd)")
+WAKE_TONES = {"2g44": 2.44e9, "5g25": 5.25e9}
+WAKE_DBM = -30.0
+WAKE_EDGE_TONES = 50e-9
+WAKE_STOP = 650e-9
+WAKE_PERIODS = 20
+WAKE_STEP = 2e-9
+WAKE_FINAL = 100e-9
+WAKE_HELD_DB = 0.5
+
 # npn13G2 model card of the kit (sg13g2_hbt_mod.lib), vbe_max, vce_max and vbc_max
 LIMITS = {"vbe": 1.6, "vce": 1.6, "vbc": 5.1}
 
@@ -239,6 +251,84 @@ def off_state_figures(folder):
     return figures
 
 
+# make wake
+
+def wake_course(folder):
+    """Time from en rising and the gain of each tone about it, and each tone's final gain."""
+    data = read_waves(Path(folder) / WAKE_FILE, WAKE_COLUMNS)
+    time = data["time"]
+    if time[0] > 0 or time[-1] < WAKE_STOP * (1 - 1e-6):
+        raise MeasurementError(f"{WAKE_FILE} spans {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns, "
+                               f"short of 0 to {WAKE_STOP * 1e9:g} ns")
+    rise = crossing(time, data["v(en)"] - data["v(vdd)"] / 2, 0.0, True, 0.0, WAKE_FILE)
+    if abs(rise - WAKE_EDGE_TONES) > 10e-9:
+        raise MeasurementError(f"{WAKE_FILE}: en rises at {rise * 1e9:.1f} ns, not at {WAKE_EDGE_TONES * 1e9:g} ns")
+
+    stop = time[-1]
+    first = rise - WAKE_STEP
+    widest = WAKE_PERIODS / min(WAKE_TONES.values())
+    centres = np.arange(first + widest / 2, stop - widest / 2, WAKE_STEP)
+    gains, finals = {}, {}
+    for name, frequency in WAKE_TONES.items():
+        emf = linearity.phasors(time, data["v(emf)"], (frequency,), stop - WAKE_FINAL, WAKE_FINAL, MAX_STEP)[0]
+        offered = linearity.offered_dbm(emf)
+        if abs(offered - WAKE_DBM) > linearity.OFFERED_TOLERANCE_DB:
+            raise MeasurementError(f"{WAKE_FILE}: the source offers {offered:.2f} dBm at {name}, not {WAKE_DBM:g} dBm")
+        gains[name] = linearity.gain_course(time, data["v(emf)"], data["v(mixout)"], frequency, centres,
+                                            WAKE_PERIODS, MAX_STEP)
+        finals[name] = linearity.tone_gain(time, data["v(emf)"], data["v(mixout)"], frequency,
+                                           stop - WAKE_FINAL, WAKE_FINAL, MAX_STEP, "hann")
+    return centres - rise, gains, finals
+
+
+def held_after(after, gains, finals):
+    """Time after en rising from which every tone's gain stays within WAKE_HELD_DB of its final value."""
+    outside = np.zeros(len(after), dtype=bool)
+    for name in gains:
+        outside |= np.abs(gains[name] - finals[name]) > WAKE_HELD_DB
+    if not np.any(outside):
+        return float(after[0])
+    last = int(np.flatnonzero(outside)[-1])
+    if last + 1 == len(after):
+        raise MeasurementError(f"a tone gain is still more than {WAKE_HELD_DB:g} dB from its final value "
+                               "at the end of the record")
+    return float(after[last + 1])
+
+
+def write_wake(folder, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    after, gains, finals = wake_course(folder)
+    held = held_after(after, gains, finals)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    lines = [f"Tone gains through a wake, from {Path(folder) / WAKE_FILE}. Each gain is read in hann windows of",
+             f"{WAKE_PERIODS} periods about the time given, counted from en rising. Both gains stay within "
+             f"{WAKE_HELD_DB:g} dB",
+             f"of their final values from {held * 1e9:.0f} ns on.", "",
+             "| time (ns) | 2.44 GHz gain (dB) | 5.25 GHz gain (dB) |", "|---|---|---|"]
+    for index in range(0, len(after), 5):
+        lines.append(f"| {after[index] * 1e9:.0f} | {gains['2g44'][index]:.2f} | {gains['5g25'][index]:.2f} |")
+    lines.append(f"| final | {finals['2g44']:.2f} | {finals['5g25']:.2f} |")
+    (out / "wake.md").write_text("\n".join(lines) + "\n")
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for name, label in (("2g44", "2.44 GHz"), ("5g25", "5.25 GHz")):
+        axis.plot(after * 1e9, gains[name], label=label)
+    axis.axvline(held * 1e9, color="grey", linestyle=":", label=f"within {WAKE_HELD_DB:g} dB")
+    axis.set_xlabel("time from en rising (ns)")
+    axis.set_ylabel("gain to the mixer input (dB)")
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(out / "wake.png", dpi=120)
+    plt.close(figure)
+    return {"wake_gain_held_ns": 1e9 * held, "wake_final_2g44_db": finals["2g44"],
+            "wake_final_5g25_db": finals["5g25"]}
+
+
 BENCHES = {
     "standby": standby_figures,
     "power_cycle": cycle_figures,
@@ -248,6 +338,18 @@ BENCHES = {
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "wake":
+        if len(argv) != 3:
+            print("usage: python3 -m hoatwin.power wake RUN_DIR OUT_DIR", file=sys.stderr)
+            return 2
+        try:
+            figures = write_wake(argv[1], argv[2])
+        except MeasurementError as error:
+            print(f"hoatwin.power wake: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     if not argv or argv[0] not in BENCHES or len(argv) > 2:
         print(f"usage: python3 -m hoatwin.power {'|'.join(BENCHES)} [DIR]", file=sys.stderr)
         return 2

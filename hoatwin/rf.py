@@ -205,8 +205,19 @@ def read_noise_raw(path):
         if len(fields) < 3 or not fields[2]:
             raise MeasurementError(f"{path}: malformed variable line '{line.strip()}'")
         names.append(fields[2])
-    if len(names) != count or len(set(names)) != count:
+    if len(names) != count:
         raise MeasurementError(f"{path}: variable list is short or repeats a name")
+
+    # the kit's psp103 gives the flicker noise of the channel and of its edge one name, so a repeated
+    # part of an instance is numbered. any other repeat is refused
+    listed = set(names)
+    seen = {}
+    for index, name in enumerate(names):
+        seen[name] = seen.get(name, 0) + 1
+        if seen[name] > 1:
+            if not any(name[:match.start()] in listed for match in re.finditer("_", name)):
+                raise MeasurementError(f"{path}: variable list is short or repeats a name")
+            names[index] = f"{name}#{seen[name]}"
 
     rest = lines[number + 1 + count:]
     if not rest or rest[0].strip() != "Values:":

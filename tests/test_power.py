@@ -217,5 +217,56 @@ def test_off_state_missing_run_fails(tmp_path, short_off_state):
         power.off_state_figures(tmp_path)
 
 
+# make wake
+
+@pytest.fixture
+def short_wake(monkeypatch):
+    monkeypatch.setattr(power, "WAKE_EDGE_TONES", 20e-9)
+    monkeypatch.setattr(power, "WAKE_STOP", 250e-9)
+
+
+def write_wake(folder, taus, gains_db=(18.0, 13.0), emf=0.02):
+    """Both tones, each output amplitude rising to its gain with its own time constant after en rises."""
+    time = np.arange(0, power.WAKE_STOP + 1e-12, power.MAX_STEP)
+    rise = power.WAKE_EDGE_TONES
+    after = np.clip(time - rise, 0, None)
+    emf_wave = np.zeros_like(time)
+    out = np.zeros_like(time)
+    for (name, frequency), tau, gain in zip(power.WAKE_TONES.items(), taus, gains_db):
+        wave = np.sin(2 * np.pi * frequency * time)
+        emf_wave += emf * wave
+        amplitude = emf / 2 * 10 ** (gain / 20) * (1 - 0.99 * np.exp(-after / tau))
+        out += amplitude * wave
+    en = VDD * np.clip((time - rise) / 1e-9 + 0.5, 0, 1)
+    write_waves(folder / power.WAKE_FILE, time,
+                {"v(emf)": emf_wave, "v(mixout)": out, "v(en)": en, "v(vdd)": np.full_like(time, VDD)})
+    return folder
+
+
+@pytest.mark.parametrize("taus", [(10e-9, 20e-9), (20e-9, 10e-9)])
+def test_wake_gains_held_after_the_slower_tone(tmp_path, short_wake, taus):
+    figures = power.write_wake(write_wake(tmp_path, taus), tmp_path / "out")
+
+    # 1 - 0.99 exp(-t/tau) reaches 10^(-0.5/20) after tau ln(0.99/(1 - 10^(-1/40)))
+    held = max(taus) * math.log(0.99 / (1 - 10 ** (-0.5 / 20)))
+    assert figures["wake_gain_held_ns"] == pytest.approx(1e9 * held, abs=2.5)
+    assert figures["wake_final_2g44_db"] == pytest.approx(18.0, abs=0.01)
+    assert figures["wake_final_5g25_db"] == pytest.approx(13.0, abs=0.01)
+    assert (tmp_path / "out" / "wake.png").stat().st_size > 0
+    assert "| final | 18.00 | 13.00 |" in (tmp_path / "out" / "wake.md").read_text()
+
+
+def test_wake_still_settling_fails(tmp_path, short_wake):
+    write_wake(tmp_path, (10e-9, 400e-9))
+    with pytest.raises(MeasurementError, match="still more than 0.5 dB"):
+        power.write_wake(tmp_path, tmp_path / "out")
+
+
+def test_wake_tone_level_is_checked(tmp_path, short_wake):
+    write_wake(tmp_path, (10e-9, 20e-9), emf=0.04)
+    with pytest.raises(MeasurementError, match="offers -23.98 dBm"):
+        power.write_wake(tmp_path, tmp_path / "out")
+
+
 def test_usage_without_a_bench():
     assert run_module().returncode == 2

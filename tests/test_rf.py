@@ -504,6 +504,30 @@ def test_truncated_noise_file(tmp_path):
     assert_fails("noise", tmp_path, message="noise_high.raw")
 
 
+def test_repeated_part_of_an_instance_is_kept_apart(tmp_path):
+    # two parts of the q1 instance under one name, as the kit's psp103 names its two flicker sources
+    for name, grid in (("noise_low.raw", LOW_GRID), ("noise_high.raw", HIGH_GRID)):
+        generators = {
+            "onoise_q.xdut.xcore.xcascode.xq1_01.qnpn13g2": np.full(grid.size, 4e-9),
+            "onoise_q.xdut.xcore.xcascode.xq1_01.qnpn13g2_rb": np.full(grid.size, 2e-9),
+            "onoise_q.xdut.xcore.xcascode.xq1_01.qnpn13g2_rbi": np.full(grid.size, 1e-9),
+        }
+        write_noise_raw(tmp_path / name, grid, inoise_for_nf(np.full(grid.size, 2.0)), generators)
+        path = tmp_path / name
+        path.write_text(path.read_text().replace("qnpn13g2_rbi\t", "qnpn13g2_rb\t"))
+    frequency, vectors = rf.read_noise_raw(tmp_path / "noise_low.raw")
+    assert "onoise_q.xdut.xcore.xcascode.xq1_01.qnpn13g2_rb#2" in vectors
+    assert list(rf.generators(vectors)) == ["onoise_q.xdut.xcore.xcascode.xq1_01.qnpn13g2"]
+    assert figures("noise", tmp_path)["nf_2g44_db"] == pytest.approx(2.0, abs=1e-9)
+
+
+def test_repeated_instance_is_refused(tmp_path):
+    write_noise_files(tmp_path, np.full(LOW_GRID.size, 2.0), np.full(HIGH_GRID.size, 3.0))
+    path = tmp_path / "noise_low.raw"
+    path.write_text(path.read_text().replace("onoise_r.xdut.xlg.rseries", "onoise_q.xdut.xcore.xcascode.xq1_01.qnpn13g2"))
+    assert_fails("noise", tmp_path, message="repeats a name")
+
+
 def test_integrated_noise_plot_is_refused(tmp_path):
     write_noise_files(tmp_path, np.full(LOW_GRID.size, 2.0), np.full(HIGH_GRID.size, 3.0))
     path = tmp_path / "noise_low.raw"
