@@ -9,7 +9,7 @@ ESD_GDS := build/gds/hoatwin_esd.gds
 ESD_NETLIST := build/esd/hoatwin_esd.spice
 OSDI := build/model/hoatwin_core.osdi
 
-.PHONY: all setup layout layout-png model typical test unit signoff crossings mismatch touchstone linearity hbm datasheet clean
+.PHONY: all setup layout layout-png model typical test unit signoff crossings mismatch touchstone linearity hbm wake datasheet clean
 
 all: setup layout model
 
@@ -86,6 +86,12 @@ linearity: setup model
 # with the chip's vdd pad clamp from the kit's i/o library, printed and kept in build/hbm
 hbm: setup layout
 	PATH=$(BIN):$$PATH signoff sim benches/hbm.toml hbm --corner tt --out build/hbm
+
+# outside ci: 2.44 and 5.25 GHz tones at -30 dBm through a whole wake at tt, on the schematic,
+# their gains against time in build/wake/wake.md and build/wake/wake.png
+wake: setup
+	PATH=$(BIN):$$PATH signoff sim benches/wake.toml wake_tones --corner tt --schematic --samples 0 --out build/wake/runs
+	PATH=$(BIN):$$PATH python3 -m hoatwin.power wake build/wake/runs/spec/wake_tones/tt build/wake
 
 # datasheet plots in doc/, from build/signoff/hoatwin and the make mismatch and make linearity runs
 datasheet: setup

@@ -1,7 +1,7 @@
 * hoatwin top level, drawn core and its five coils
 * ltrace and rtrace are the core's own rf traces to each coil, from layout/core.py --report
-.subckt hoatwin rfin rfout vdd gnd iref
-xcore rfin tank gate emit coll notch rfout vdd gnd iref hoatwin_core
+.subckt hoatwin rfin rfout vdd gnd iref en
+xcore rfin tank gate emit coll notch rfout vdd gnd iref en hoatwin_core
 
 * esd diodes at the pin
 xesd rfin vdd gnd hoatwin_esd
