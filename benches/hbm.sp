@@ -11,7 +11,10 @@ cboard board 0 1u
 lbond board bond 1n
 rbond bond vdd 0.2
 iref vdd iref 250u
-xdut rfin rfout vdd 0 iref hoatwin
+xdut rfin rfout vdd 0 iref en hoatwin
+
+* en held high from the chip's supply through its driver's output resistance
+ren vdd en 1k
 vclamp vdd vdd_pad 0
 xpad vdd_pad 0 hbm_vdd_pad
 rload rfout 0 50

@@ -8,7 +8,11 @@ vdd supply 0 {vdd}
 lfeed supply feed {lfeed}
 rfeed feed vdd {rfeed}
 iref vdd iref 250u
-xdut p1 p2 vdd 0 iref hoatwin
+xdut p1 p2 vdd 0 iref en hoatwin
+
+* en held high through its driver's output resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
 
 * source emf behind series r and l with c across port 1, all noiseless. the series r also
 * carries the input's dc path to ground, as the 50 ohm port does in the other benches

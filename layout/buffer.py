@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import SHEET, THICKNESS, VIA, bar_inductance  # noqa: E402
+from core import SHEET, THICKNESS, VIA, bar_inductance, draw_mos, draw_segment_column  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "hoatwin_buffer.gds"
@@ -55,6 +55,10 @@ MIXOUT_PIN = (114.0, 33.0, WIDTH, 45.0)
 
 # the rf stacks, vias per level
 WIDE_STACK = {"vn": (8, 8), "vt1": (4, 4), "vt2": (2, 2)}
+
+# power-down switches (kind, w, l, fingers), as in the schematic
+SWITCH = {"inverter_n": ("n", 1.0, 0.45, 1), "inverter_p": ("p", 8.0, 0.45, 2), "tail_clamp": ("n", 2.0, 0.45, 1)}
+SINK = {"w": 0.5, "l": 68.0, "count": 20, "x": 6.5, "y": 96.0, "pitch": 1.35}
 
 
 def follower_x(offset):
@@ -158,7 +162,7 @@ def draw(path=GDS):
 
     layers = {name: layout.layer(number, 0) for name, number in (
         ("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67),
-        ("TopMetal1", 126), ("TopMetal2", 134), ("TopVia2", 133))}
+        ("TopMetal1", 126), ("TopMetal2", 134), ("TopVia2", 133), ("GatPoly", 5), ("Cont", 6), ("NWell", 31))}
     texts = {name: layout.layer(number, 25) for name, number in (
         ("Metal1", 8), ("Metal2", 10), ("TopMetal2", 134))}
 
@@ -173,7 +177,7 @@ def draw(path=GDS):
 
     declared = {}
 
-    def place(name, parameters, x, y):
+    def place(name, parameters, x, y, across=False):
         if name not in declared:
             declared[name] = {p.name for p in library.layout().pcell_declaration(name).get_parameters()}
         unknown = set(parameters) - declared[name]
@@ -182,7 +186,9 @@ def draw(path=GDS):
         cell = layout.create_cell(name, "SG13_dev", parameters)
         if cell is None:
             raise SystemExit(f"buffer.py: PCell {name} was not created")
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+        # across turns a resistor to run along x, its first contact at the left
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(3 if across else 0, False, um(x), um(y))))
+        return cell
 
     def stack(bottom, top_layer, x, y, vn=(2, 2), vt1=(1, 1), vt2=(1, 1)):
         parameters = {"b_layer": bottom, "t_layer": top_layer, "vn_columns": vn[0], "vn_rows": vn[1],
@@ -298,6 +304,64 @@ def draw(path=GDS):
     for x in (3.4, 62.8):
         cdec = mim(SIDE["cdec"], x, CDEC_Y)
         topvia2(cdec[0] + 1.1, cdec[1] + 1.1, cdec[2] - 1.1, VDD_RAIL[1])
+
+    # power-down group between the termination and the follower: inverter and tail clamp
+    def mos(kind, width, length, fingers, x, y):
+        return draw_mos((place, box, stack, layers), kind, width, length, fingers, x, y)
+
+    inverter_n = mos(*SWITCH["inverter_n"], 31.0, 55.6)
+    inverter_p = mos(*SWITCH["inverter_p"], 34.0, 52.6)
+    clamp = mos(*SWITCH["tail_clamp"], 45.0, 52.6)
+    place("ntap1", {"w": "1u", "l": "1u"}, 37.2, 52.6)
+    box("NWell", 33.38, 51.98, 39.0, 57.22)
+
+    # en pin on the left edge, clear of the ground strap
+    pin("en", 0.0, 52.5, 6.0, 56.5)
+    stack("Metal3", "TopMetal2", 5.0, 54.5)
+    box("Metal3", 4.65, 54.5, 5.35, 57.0)
+    box("Metal3", 4.65, 56.3, 30.65, 57.0)
+    stack("Metal1", "Metal3", 30.3, 56.65)
+    box("Metal1", 29.95, 56.35, 30.65, inverter_n["gate"][1] + 0.3)
+    box("Metal1", 29.95, inverter_n["gate"][1] - 0.3, inverter_p["gate"][0] + 0.15, inverter_n["gate"][1] + 0.3)
+
+    # enb to the clamp gate
+    box("Metal2", inverter_n["drain"][0], inverter_p["drain"][2] - 0.25, inverter_p["drain"][1], inverter_n["drain"][2] + 0.25)
+    stack("Metal2", "Metal3", 33.3, inverter_p["drain"][2])
+    box("Metal3", 32.95, inverter_p["drain"][2], 33.65, 56.25)
+    box("Metal3", 32.95, 55.55, clamp["gate"][0] + 0.35, 56.25)
+    box("Metal3", clamp["gate"][0] - 0.35, 55.55, clamp["gate"][0] + 0.35, clamp["gate"][1])
+    stack("Metal1", "Metal3", *clamp["gate"])
+
+    # vdd to the pmos sources and the well tap, up into the rail
+    box("Metal1", inverter_p["source"][0], inverter_p["source"][2] - 0.15, 38.12, inverter_p["source"][2] + 0.15)
+    box("Metal1", 37.28, inverter_p["source"][2] - 0.15, 38.12, VDD_RAIL[0] + 0.4)
+    stack("Metal1", "TopMetal2", 37.7, VDD_RAIL[0] + 0.1)
+
+    # gnd on metal5 to the left strap, a substrate tie beside each nmos source for latch-up
+    box("Metal5", 0.0, 51.0, 47.0, 52.0)
+    for source, tie in ((inverter_n["source"], 29.6), (clamp["source"], 43.3)):
+        stack("Metal1", "Metal5", source[0] + 0.43, 51.8)
+        box("Metal1", source[0], 51.49, source[0] + 0.78, source[2] + 0.15)
+        place("ptap1", {"w": "1u", "l": "1u"}, tie, 51.5)
+        box("Metal1", tie + 0.08, 51.49, source[0] + 0.78, 52.11)
+
+    # clamp drain down to the ibuf stack on metal4
+    stack("Metal2", "Metal4", clamp["drain"][1] - 0.15, clamp["drain"][2])
+    box("Metal4", 41.5, clamp["drain"][2] - 0.3, clamp["drain"][1] + 0.2, clamp["drain"][2] + 0.3)
+    box("Metal4", 41.5, sum(IBUF_BUS) / 2, 42.1, clamp["drain"][2] + 0.3)
+
+    # femit standby sink, rhigh rows under the cdec pair, femit at the top row's right end, gnd at the
+    # bottom row's right end into the cdec bottom plate
+    width, length = SINK["w"], SINK["l"]
+    rows = draw_segment_column((place, box, stack, layers), SINK["x"], SINK["y"], SINK["pitch"], SINK["count"],
+                               width, length)
+    right = SINK["x"] + length + 0.28
+    box("Metal1", right - 0.13, rows[0] - width + 0.02, 78.35, rows[0] - 0.02)
+    stack("Metal1", "Metal3", 78.0, rows[0] - width / 2)
+    box("Metal3", 77.65, sum(FEMIT_BUS) / 2, 78.35, rows[0] - width / 2)
+    stack("Metal2", "Metal3", 78.0, sum(FEMIT_BUS) / 2)
+    box("Metal1", right - 0.13, rows[-1] - width + 0.02, 76.55, rows[-1] - 0.02)
+    stack("Metal1", "Metal5", 76.2, rows[-1] - width / 2)
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

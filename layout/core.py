@@ -36,6 +36,12 @@ SIDE = {"cg": 34.65, "ccouple": 46.9, "cbe": 9.99, "cp": 19.59, "c1": 19.41, "co
         "cdec": 66.6, "bypass": 70.0, "vb2": 40.8}
 RSIL = {"w": 2.0, "l": 2.09}
 
+# power-down switches (kind, w, l, fingers) and the standby divider, as in the schematic
+SWITCH = {"inverter_n": ("n", 1.0, 0.45, 1), "inverter_p": ("p", 8.0, 0.45, 1),
+          "divider_top": ("p", 120.0, 0.45, 8), "divider_bottom": ("n", 10.0, 0.45, 2),
+          "mirror_clamp": ("n", 4.0, 0.45, 1)}
+STANDBY = {"w": 0.5, "l": 68.0, "count": 20, "tap": 7, "x": 210.0, "y": 102.65, "pitch": 1.35}
+
 # buses (y ranges)
 BREF_BUS = (21.5, 23.0)
 BASE_BUS = (25.5, 30.5)
@@ -125,6 +131,48 @@ def via_report():
 
 # drawing
 
+def draw_mos(tools, kind, width, length, fingers, x, y):
+    """An hv switch with its gate, source and drain brought out, for the power-down wiring of both cells."""
+    import klayout.db as db
+    place, box, stack, layers = tools
+    # gates joined over the top, sources down to a metal1 bar, drains on a metal2 bar through one via each
+    cell = place("nmosHV" if kind == "n" else "pmosHV", {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
+    strips = sorted(shape.bbox().left / 1000 for shape in db.Region(cell.begin_shapes_rec(layers["Metal1"])).each())
+    gates = sorted(shape.bbox().left / 1000 for shape in db.Region(cell.begin_shapes_rec(layers["GatPoly"])).each())
+    finger = width / fingers
+    top_edge = y + finger
+    left, right = x + gates[0], x + gates[-1] + length
+    box("GatPoly", left, top_edge + 0.18, right, top_edge + 0.6)
+    for gate in gates:
+        middle = x + gate + length / 2
+        box("Cont", middle - 0.08, top_edge + 0.31, middle + 0.08, top_edge + 0.47)
+    box("Metal1", left, top_edge + 0.24, right, top_edge + 0.54)
+    middle = (left + right) / 2
+    box("Metal1", middle - 0.15, top_edge + 0.24, middle + 0.15, top_edge + 2.4)
+    sources, drains = strips[0::2], strips[1::2]
+    for strip in sources:
+        box("Metal1", x + strip, y - 0.9, x + strip + 0.16, y)
+    box("Metal1", x + sources[0], y - 1.2, x + sources[-1] + 0.16, y - 0.9)
+    for strip in drains:
+        stack("Metal1", "Metal2", x + strip + 0.08, y + finger / 2, vn=(1, 1))
+    box("Metal2", x + drains[0] - 0.07, y + finger / 2 - 0.25, x + drains[-1] + 0.23, y + finger / 2 + 0.25)
+    return {"gate": (middle, top_edge + 2.05), "source": (x + sources[0], x + sources[-1] + 0.16, y - 1.05),
+            "drain": (x + drains[0] - 0.07, x + drains[-1] + 0.23, y + finger / 2)}
+
+
+def draw_segment_column(tools, x, y0, pitch, count, width, length, kind="rhigh"):
+    """Equal resistor segments along x, stacked downwards from y0 and joined end to end as a snake whose
+    first segment is free at its right end. Gives each segment's y."""
+    place, box, stack, layers = tools
+    ys = [y0 - pitch * position for position in range(count)]
+    for y in ys:
+        place(kind, {"w": f"{width}u", "l": f"{length}u"}, x, y, across=True)
+    for upper in range(count - 1):
+        end = x - 0.41 if upper % 2 == 0 else x + length + 0.15
+        box("Metal1", end, ys[upper + 1] - width + 0.02, end + 0.26, ys[upper] - 0.02)
+    return ys
+
+
 def draw(path=GDS):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
     sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api" / "source" / "python")]
@@ -141,8 +189,8 @@ def draw(path=GDS):
 
     layers = {name: layout.layer(number, 0) for name, number in (
         ("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67),
-        ("TopMetal1", 126), ("TopMetal2", 134), ("TopVia2", 133))}
-    texts = {name: layout.layer(number, 25) for name, number in (("Metal2", 10), ("TopMetal2", 134))}
+        ("TopMetal1", 126), ("TopMetal2", 134), ("TopVia2", 133), ("GatPoly", 5), ("Cont", 6), ("NWell", 31))}
+    texts = {name: layout.layer(number, 25) for name, number in (("Metal2", 10), ("Metal3", 30), ("TopMetal2", 134))}
 
     def um(value):
         return int(round(value * 200)) * 5
@@ -155,7 +203,7 @@ def draw(path=GDS):
 
     declared = {}
 
-    def place(name, parameters, x, y):
+    def place(name, parameters, x, y, across=False):
         if name not in declared:
             declared[name] = {p.name for p in library.layout().pcell_declaration(name).get_parameters()}
         unknown = set(parameters) - declared[name]
@@ -164,7 +212,9 @@ def draw(path=GDS):
         cell = layout.create_cell(name, "SG13_dev", parameters)
         if cell is None:
             raise SystemExit(f"core.py: PCell {name} was not created")
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+        # across turns a resistor to run along x, its first contact at the left
+        rotation = 3 if across else 0
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, False, um(x), um(y))))
         return cell
 
     def stack(bottom, top_layer, x, y, vn=(2, 2), vt1=(1, 1), vt2=(1, 1)):
@@ -187,11 +237,11 @@ def draw(path=GDS):
         place("cmim", {"w": f"{width}u", "l": f"{width}u"}, x + 0.6, y + 0.6)
         return x, y, x + width + 1.2, y + width + 1.2
 
-    def segment_row(x0, y, pitch, count, width, length, bottom_pairs, top_pairs):
-        # equal rppd segments side by side, neighbours joined at their heads on metal1
+    def segment_row(x0, y, pitch, count, width, length, bottom_pairs, top_pairs, kind="rppd"):
+        # equal segments side by side, neighbours joined at their heads on metal1
         xs = [x0 + pitch * position for position in range(count)]
         for x in xs:
-            place("rppd", {"w": f"{width}u", "l": f"{length}u"}, x, y)
+            place(kind, {"w": f"{width}u", "l": f"{length}u"}, x, y)
         foot = (y - 0.43, y - 0.13)
         head = (y + length + 0.13, y + length + 0.43)
         for pairs, contact in ((bottom_pairs, foot), (top_pairs, head)):
@@ -358,7 +408,7 @@ def draw(path=GDS):
     box("Metal1", 94.5, high[0], divider_x[0] + 1.98, high[1])
     box("Metal1", 94.5, high[0] - 0.4, 97.5, high[1] + 0.4)
     stack("Metal1", "TopMetal2", 96.0, divider_y + 2.4, vn=(2, 2))
-    box("TopMetal2", 94.0, divider_y + 1.0, 98.0, VDD_BUS[1])
+    box("TopMetal2", 94.0, divider_y + 1.0, 98.0, 92.5)
 
     # vb2 bypass, two units beside q2
     for x in (100.0, 146.0):
@@ -366,9 +416,7 @@ def draw(path=GDS):
         box("TopMetal1", x + 19.5, VB2_BUS[0] + 0.2, x + 22.5, bypass[1] + 1.5)
         stack("Metal2", "TopMetal1", x + 21.0, VB2_BUS[0] + 0.75, vn=(4, 2), vt1=(2, 1))
     box("Metal5", 140.0, 70.0, 148.0, 80.0)
-    box("Metal1", divider_x[28] + 0.02, low[0], 191.5, low[1])
-    box("Metal1", 189.5, low[0] - 0.6, 192.5, low[1] + 0.6)
-    stack("Metal1", "Metal5", 191.0, divider_y - 0.3, vn=(2, 2))
+    box("Metal1", divider_x[28] + 0.02, low[0], 193.6, low[1])
     box("Metal5", 187.0, divider_y - 1.5, 192.0, 60.0)
     box("Metal5", 110.0, 97.0, 130.0, 116.5)
 
@@ -425,6 +473,89 @@ def draw(path=GDS):
     stack("Metal1", "Metal5", 428.0, 150.0, vn=(2, 8))
     stack("Metal1", "TopMetal2", 310.0, HEIGHT - 2.0, vn=(2, 2))
     pin("gnd", 300.0, HEIGHT - 3.0, 320.0, HEIGHT)
+
+    # power-down group between the rb row and the vb2 bypass: inverter, divider top switch, mirror clamp
+    def mos(kind, width, length, fingers, x, y):
+        return draw_mos((place, box, stack, layers), kind, width, length, fingers, x, y)
+
+    inverter_n = mos(*SWITCH["inverter_n"], 49.0, 91.0)
+    inverter_p = mos(*SWITCH["inverter_p"], 53.0, 84.0)
+    divider_top = mos(*SWITCH["divider_top"], 57.0, 84.0)
+    clamp = mos(*SWITCH["mirror_clamp"], 84.0, 84.0)
+    box("NWell", 52.38, 81.5, 67.0, 99.62)
+    place("ntap1", {"w": "1u", "l": "1u"}, 65.0, 82.0)
+
+    # en from its pin down the left of the group, on to the divider bottom switch
+    box("Metal1", 47.2, inverter_n["gate"][1] - 0.3, inverter_p["gate"][0] + 0.15, inverter_n["gate"][1] + 0.3)
+    stack("Metal1", "Metal3", 47.5, inverter_n["gate"][1])
+    box("Metal3", 47.15, 75.5, 47.85, 256.7)
+    box("Metal3", 47.15, 256.0, 57.5, 256.7)
+    box("Metal3", 56.8, 256.0, 57.5, 259.5)
+    stack("Metal3", "TopMetal2", 57.15, 259.5)
+    pin("en", 53.0, HEIGHT - 4.0, 62.0, HEIGHT)
+
+    # enb from the inverter drains to the top switch and clamp gates
+    box("Metal2", inverter_n["drain"][0], inverter_p["drain"][2] - 0.25, inverter_p["drain"][1], inverter_n["drain"][2] + 0.25)
+    stack("Metal2", "Metal3", 52.0, inverter_p["drain"][2])
+    box("Metal3", 51.65, inverter_p["drain"][2], 52.35, 93.1)
+    box("Metal3", 51.65, 92.5, clamp["gate"][0] + 0.35, 93.1)
+    for gate in (divider_top["gate"], clamp["gate"]):
+        stack("Metal1", "Metal3", *gate)
+        box("Metal3", gate[0] - 0.35, min(gate[1], 92.5), gate[0] + 0.35, max(gate[1], 93.1))
+
+    # vdd to the pmos sources and the well tap
+    box("Metal1", 53.07, inverter_p["source"][2] - 0.15, 66.85, inverter_p["source"][2] + 0.15)
+    stack("Metal1", "TopMetal2", 66.5, 83.0)
+    box("TopMetal2", 65.5, 82.0, 67.5, VDD_BUS[0] + 0.5)
+
+    # gnd on metal5 into the vb2 bypass bottom plates, a substrate tie beside each nmos source for latch-up
+    box("Metal5", 48.5, 79.3, 101.0, 80.7)
+    for source in (inverter_n["source"], clamp["source"]):
+        box("Metal1", source[0], 79.7, source[0] + 0.5, source[2])
+        stack("Metal1", "Metal5", source[0] + 0.35, 80.0)
+        place("ptap1", {"w": "1u", "l": "1u"}, source[0] - 1.07, 81.0)
+        box("Metal1", source[0] - 0.99, 81.03, source[0] + 0.5, 81.97)
+
+    # clamp drain on iref, top switch drain on the divider top
+    stack("Metal2", "Metal4", clamp["drain"][1] - 0.15, clamp["drain"][2])
+    box("Metal4", clamp["drain"][1] - 0.5, clamp["drain"][2], clamp["drain"][1] + 0.2, 102.0)
+    box("Metal4", 44.0, 101.0, clamp["drain"][1] + 0.2, 102.0)
+    box("Metal2", divider_top["drain"][0], divider_top["drain"][2] - 0.25, 96.3, divider_top["drain"][2] + 0.25)
+    stack("Metal2", "TopMetal2", 96.0, divider_top["drain"][2])
+
+    # divider bottom switch at the divider's gnd end
+    divider_bottom = mos(*SWITCH["divider_bottom"], 196.0, 54.8)
+    stack("Metal1", "Metal2", 193.3, sum(low) / 2, vn=(1, 1))
+    box("Metal2", 193.0, sum(low) / 2, 193.6, divider_bottom["drain"][2] + 0.25)
+    box("Metal2", 193.0, divider_bottom["drain"][2] - 0.25, divider_bottom["drain"][1], divider_bottom["drain"][2] + 0.25)
+    box("Metal1", divider_bottom["source"][0], divider_bottom["source"][2] - 0.15, 200.95, divider_bottom["source"][2] + 0.15)
+    stack("Metal1", "Metal5", 200.6, divider_bottom["source"][2] - 0.2)
+    box("Metal5", 187.0, divider_y - 1.5, 201.0, divider_bottom["source"][2] + 0.15)
+    stack("Metal1", "Metal3", *divider_bottom["gate"])
+    box("Metal3", divider_bottom["gate"][0] - 0.35, divider_bottom["gate"][1], divider_bottom["gate"][0] + 0.35, 76.3)
+    box("Metal3", 47.15, 75.5, divider_bottom["gate"][0] + 0.35, 76.3)
+
+    # standby divider, rhigh rows above the collector bar, vdd at the top row's right end, vb2 tap at the
+    # left end, gnd at the bottom row's right end
+    width, length = STANDBY["w"], STANDBY["l"]
+    rows = draw_segment_column((place, box, stack, layers), STANDBY["x"], STANDBY["y"], STANDBY["pitch"],
+                               STANDBY["count"], width, length)
+    right = STANDBY["x"] + length + 0.28
+    box("Metal1", right - 0.35, rows[0] - 0.48, right + 0.35, rows[0] + 0.7)
+    stack("Metal1", "TopMetal2", right, rows[0] + 0.7)
+    box("TopMetal2", right - 1.0, rows[0] + 0.2, right + 1.0, VDD_BUS[0] + 0.5)
+    tap = STANDBY["tap"]
+    left = STANDBY["x"] - 0.28
+    joint = (rows[tap - 1] + rows[tap]) / 2 - width / 2
+    box("Metal1", left - 1.6, joint - 0.3, left + 0.13, joint + 0.3)
+    stack("Metal1", "Metal3", left - 1.6, joint)
+    box("Metal3", 202.65, VB2_BUS[0] + 0.4, 203.35, joint + 0.35)
+    box("Metal3", 202.65, joint - 0.35, left - 1.6, joint + 0.35)
+    stack("Metal2", "Metal3", 203.0, sum(VB2_BUS) / 2)
+    box("Metal1", right - 0.13, rows[-1] - width + 0.02, right + 1.95, rows[-1] - 0.02)
+    stack("Metal1", "Metal5", right + 1.6, rows[-1] - width / 2)
+    box("Metal5", right + 0.9, rows[-1] - 0.6, right + 2.3, 118.0)
+    text("Metal3", "bref", 200.0, sum(BREF_BUS) / 2)
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
