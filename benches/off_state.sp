@@ -33,7 +33,7 @@ rsource emf rfin 50
 * taken at gnd, a few mv at most from where they are
 save v(emf) v(en) v(xdut.xlna.xcore.base) v(xdut.xlna.emit) v(xdut.xlna.xcore.mid) v(xdut.xlna.coll)
 + v(xdut.xlna.xcore.vb2) v(iref) v(xdut.xlna.xcore.bref) v(xdut.buffer_rfout) v(xdut.xbuffer.fcoll)
-+ v(xdut.xbuffer.femit) v(xdut.xbuffer.tbase) v(ibuf)
++ v(xdut.xbuffer.femit) v(xdut.xbuffer.tbase) v(ibuf) v(vdd)
 set wr_singlescale
 set wr_vecnames
 
@@ -45,7 +45,7 @@ if $sim_status <> 0
 end
 wrdata off_state_2g44.txt v(emf) v(en) v(xdut.xlna.xcore.base) v(xdut.xlna.emit) v(xdut.xlna.xcore.mid)
 + v(xdut.xlna.coll) v(xdut.xlna.xcore.vb2) v(iref) v(xdut.xlna.xcore.bref) v(xdut.buffer_rfout)
-+ v(xdut.xbuffer.fcoll) v(xdut.xbuffer.femit) v(xdut.xbuffer.tbase) v(ibuf)
++ v(xdut.xbuffer.fcoll) v(xdut.xbuffer.femit) v(xdut.xbuffer.tbase) v(ibuf) v(vdd)
 
 alter vselect dc = 0
 tran 4p 300n 0 4p
@@ -55,6 +55,6 @@ if $sim_status <> 0
 end
 wrdata off_state_5g25.txt v(emf) v(en) v(xdut.xlna.xcore.base) v(xdut.xlna.emit) v(xdut.xlna.xcore.mid)
 + v(xdut.xlna.coll) v(xdut.xlna.xcore.vb2) v(iref) v(xdut.xlna.xcore.bref) v(xdut.buffer_rfout)
-+ v(xdut.xbuffer.fcoll) v(xdut.xbuffer.femit) v(xdut.xbuffer.tbase) v(ibuf)
++ v(xdut.xbuffer.fcoll) v(xdut.xbuffer.femit) v(xdut.xbuffer.tbase) v(ibuf) v(vdd)
 .endc
 .end

@@ -471,3 +471,84 @@ extracted core (seeds 1 to 100, 36 s). Both mismatch rows hold over all 100.
 
 The sigma of Ic1/IREF is 3.3% of its mean, below the 5.5% estimated in the
 plan for four Qref instances.
+
+Power-down mode
+---------------
+
+The notes below come from schematic simulation of hoatwin_rx with the bench
+mixer load, because the drawn cells did not yet carry the power-down switches.
+
+Divider switches and the tap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider's switches add 77 ohm (pmos, top) and 238 ohm (nmos, bottom) at
+tt, in the 7 to 22 ratio of the segments, so the tap holds at tt. Their
+on-resistances spread differently over the corners, and each corner moved vb2
+towards its own headroom floor: VCE of Q1 at slow_cold went from 0.4218 to
+0.4191 V and VCE of Q2 at fast_hot and 1.71 V from 1.1180 to 1.1159 V. Both
+rows hold, so the tap was not re-set.
+
+vb2 pulled up as en falls
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first power_cycle run at tt, vb2 rose from 1.355 to 1.461 V after en
+fell and then relaxed over microseconds through the standby divider. en opens
+the bottom switch directly and the top one through the inverter, which at
+2u/1u switched near mid-supply, so for a few nanoseconds the top was closed
+with the bottom open. An 8u pull-up against a 1u pull-down puts the
+inverter's threshold near 1 V, above the bottom switch's, so the top opens
+first. The peak is now 1.397 V, of which about 28 mV is Q2's base current
+leaving the divider.
+
+Repeated noise names of the MOS model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the switches in place the noise and rx_noise posts failed at every
+corner with "variable list is short or repeats a name". The kit's psp103
+gives two of each device's noise parts the same name (the flicker noise of
+the channel and of its edge). hoatwin.rf now numbers a repeated name when it
+is a part of a listed instance, and still refuses any other repeat. The NF
+figures are those of the design before the switches to within 0.0005 dB.
+
+Tone kept on through the wake
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first off_state run kept the 0 dBm tone on while en rose. The awake IP
+amplifies it by about 18 dB, and at fast_hot Q2's VCE reached 2.32 V and the
+follower's 1.82 V. That is a 0 dBm blocker on the awake receiver, which no row
+covers, and not the power-down case, because the transmitter's leak ends with
+its burst before the LNA wakes. The bench now ramps the tone down by 145 ns
+and raises en at 150 ns.
+
+Off-state rectification in long bursts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Under the 0 dBm tone the base of the off Q1 swings by up to 0.8 V about gnd,
+and Q1 conducts at the peaks. With iref held at gnd its emitter carried 0.53
+mA on average at 2.44 GHz and fast_hot, 0.55 mA at slow_hot, 0.27 mA at tt and
+0.12 mA at slow_cold (0.21 mA at 5.25 GHz and fast_hot). The current comes
+through Q2, whose base current then discharges vb2 through the standby
+divider, with a time constant of microseconds that the 300 ns off_state run
+does not reach. Runs of 1 us of the 2.44 GHz tone at the 4 ps step, outside
+CI, had vb2 falling from 1.07 to 0.87 V at slow_hot, where an exponential
+fitted to it settles at 0.55 V with 1.8 V across Q2. A diode-connected
+npn13G2 from vdd to vb2 now feeds that base current. At slow_hot vb2 then
+settles at 1.13 V within 0.5 us and Q2's VCE stays under 1.24 V. The diode
+cannot help at slow_cold, where it clamps near 0.86 V, so the standby tap
+moved from 0.65 to 0.70 vdd. There the fitted drift settles at 1.04 V with
+6.8 us, where Q2's VCE peaks near 1.49 V, an extrapolation from the first
+microsecond. The clamp sees 0.24 vdd while the IP is on and moves vb2 by
+0.3 mV at most. It raises the standby current at fast_hot from 1.20 to
+1.25 uA.
+
+Averaged currents at the vb2 node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Holding vb2 with a source and averaging the source current under the tone, to
+find where the node would settle, gave -0.9 uA at 5.25 GHz and fast_hot with
+gear at the 4 ps step and +0.4 to +0.65 uA at a 2 ps step or with
+trapezoidal integration. About 0.8 mA of tone current flows in and out of the
+vb2 bypass, and a fraction of a percent of it survives averaging as an error
+of the integration method. The drift in long bursts was therefore read from
+transients of the free node, and Q1's rectified current from its emitter
+current through Le, which does not pass through the vb2 bypass.

@@ -60,6 +60,7 @@ DEVICES = {
     "follower": ("v(xdut.xbuffer.fcoll)", "v(xdut.buffer_rfout)", "v(xdut.xbuffer.femit)"),
     "tail": ("v(xdut.xbuffer.femit)", "v(xdut.xbuffer.tbase)", None),
     "buffer_reference": ("v(ibuf)", "v(ibuf)", None),
+    "standby_clamp": ("v(vdd)", "v(vdd)", "v(xdut.xlna.xcore.vb2)"),
 }
 OFF_STATE_COLUMNS = ("v(emf)", "v(en)", *sorted({net for nets in DEVICES.values() for net in nets if net}))
 

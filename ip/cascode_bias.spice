@@ -42,16 +42,16 @@ xrbot_22 b21 dbot gnd rppd w=2u l=2.1u
 xswtop dtop enb vdd vdd sg13_hv_pmos w=120u l=0.45u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123.0u
 xswbot dbot en gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
-* standby divider, holds vb2 near 0.65 vdd while the switches are open. with vb2 left at vdd q2 pulls
+* standby divider, holds vb2 at 0.7 vdd while the switches are open. with vb2 left at vdd q2 pulls
 * mid up to one vbe under it and q1 takes over 1.6 V, with vb2 at gnd q2 takes all of vdd
 xrstby_01 vdd s01 gnd rhigh w=0.5u l=68u
 xrstby_02 s01 s02 gnd rhigh w=0.5u l=68u
 xrstby_03 s02 s03 gnd rhigh w=0.5u l=68u
 xrstby_04 s03 s04 gnd rhigh w=0.5u l=68u
 xrstby_05 s04 s05 gnd rhigh w=0.5u l=68u
-xrstby_06 s05 s06 gnd rhigh w=0.5u l=68u
-xrstby_07 s06 vb2 gnd rhigh w=0.5u l=68u
-xrstby_08 vb2 s08 gnd rhigh w=0.5u l=68u
+xrstby_06 s05 vb2 gnd rhigh w=0.5u l=68u
+xrstby_07 vb2 s07 gnd rhigh w=0.5u l=68u
+xrstby_08 s07 s08 gnd rhigh w=0.5u l=68u
 xrstby_09 s08 s09 gnd rhigh w=0.5u l=68u
 xrstby_10 s09 s10 gnd rhigh w=0.5u l=68u
 xrstby_11 s10 s11 gnd rhigh w=0.5u l=68u
@@ -64,6 +64,12 @@ xrstby_17 s16 s17 gnd rhigh w=0.5u l=68u
 xrstby_18 s17 s18 gnd rhigh w=0.5u l=68u
 xrstby_19 s18 s19 gnd rhigh w=0.5u l=68u
 xrstby_20 s19 gnd gnd rhigh w=0.5u l=68u
+
+* standby clamp. a tone at rfin while the ip is off makes q1 rectify up to 0.5 mA at its base peaks,
+* and q2's base current for it would pull vb2 down through the standby divider over microseconds,
+* to 1.8 V across q2 at slow_hot. the diode feeds that current from vdd instead. it sees 0.24 vdd
+* while the ip is on, which leaves it at nanoamps
+xqclamp vdd vdd vb2 gnd npn13G2 nx=1
 
 * vb2 bypass, 5 pF in two units beside q2
 xcvb2_1 vb2 gnd cap_cmim w=40.8u l=40.8u
