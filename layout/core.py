@@ -40,7 +40,7 @@ RSIL = {"w": 2.0, "l": 2.09}
 SWITCH = {"inverter_n": ("n", 1.0, 0.45, 1), "inverter_p": ("p", 8.0, 0.45, 1),
           "divider_top": ("p", 120.0, 0.45, 8), "divider_bottom": ("n", 10.0, 0.45, 2),
           "mirror_clamp": ("n", 4.0, 0.45, 1)}
-STANDBY = {"w": 0.5, "l": 68.0, "count": 20, "tap": 7, "x": 210.0, "y": 102.65, "pitch": 1.35}
+STANDBY = {"w": 0.5, "l": 68.0, "count": 20, "tap": 6, "x": 210.0, "y": 102.65, "pitch": 1.35}
 
 # buses (y ranges)
 BREF_BUS = (21.5, 23.0)
@@ -160,15 +160,15 @@ def draw_mos(tools, kind, width, length, fingers, x, y):
             "drain": (x + drains[0] - 0.07, x + drains[-1] + 0.23, y + finger / 2)}
 
 
-def draw_segment_column(tools, x, y0, pitch, count, width, length, kind="rhigh"):
+def draw_segment_column(tools, x, y0, pitch, count, width, length, kind="rhigh", free="right"):
     """Equal resistor segments along x, stacked downwards from y0 and joined end to end as a snake whose
-    first segment is free at its right end. Gives each segment's y."""
+    first segment is free at the side named by free. Gives each segment's y."""
     place, box, stack, layers = tools
     ys = [y0 - pitch * position for position in range(count)]
     for y in ys:
         place(kind, {"w": f"{width}u", "l": f"{length}u"}, x, y, across=True)
     for upper in range(count - 1):
-        end = x - 0.41 if upper % 2 == 0 else x + length + 0.15
+        end = x - 0.41 if (upper % 2 == 0) == (free == "right") else x + length + 0.15
         box("Metal1", end, ys[upper + 1] - width + 0.02, end + 0.26, ys[upper] - 0.02)
     return ys
 
@@ -535,27 +535,49 @@ def draw(path=GDS):
     box("Metal3", divider_bottom["gate"][0] - 0.35, divider_bottom["gate"][1], divider_bottom["gate"][0] + 0.35, 76.3)
     box("Metal3", 47.15, 75.5, divider_bottom["gate"][0] + 0.35, 76.3)
 
-    # standby divider, rhigh rows above the collector bar, vdd at the top row's right end, vb2 tap at the
-    # left end, gnd at the bottom row's right end
-    width, length = STANDBY["w"], STANDBY["l"]
+    # standby divider, rhigh rows above the collector bar, vdd at the top row, gnd at the bottom row and
+    # the vb2 tap at the left end, which sets the side the snake starts from
+    width, length, tap = STANDBY["w"], STANDBY["l"], STANDBY["tap"]
+    first = "left" if (tap - 1) % 2 else "right"
+    last = first if STANDBY["count"] % 2 == 0 else ("left" if first == "right" else "right")
     rows = draw_segment_column((place, box, stack, layers), STANDBY["x"], STANDBY["y"], STANDBY["pitch"],
-                               STANDBY["count"], width, length)
-    right = STANDBY["x"] + length + 0.28
-    box("Metal1", right - 0.35, rows[0] - 0.48, right + 0.35, rows[0] + 0.7)
-    stack("Metal1", "TopMetal2", right, rows[0] + 0.7)
-    box("TopMetal2", right - 1.0, rows[0] + 0.2, right + 1.0, VDD_BUS[0] + 0.5)
-    tap = STANDBY["tap"]
-    left = STANDBY["x"] - 0.28
+                               STANDBY["count"], width, length, free=first)
+    ends = {"left": STANDBY["x"] - 0.28, "right": STANDBY["x"] + length + 0.28}
+    top_end = ends[first]
+    box("Metal1", top_end - 0.35, rows[0] - 0.48, top_end + 0.35, rows[0] + 0.7)
+    stack("Metal1", "TopMetal2", top_end, rows[0] + 0.7)
+    box("TopMetal2", top_end - 1.0, rows[0] + 0.2, top_end + 1.0, VDD_BUS[0] + 0.5)
+
+    left = ends["left"]
     joint = (rows[tap - 1] + rows[tap]) / 2 - width / 2
     box("Metal1", left - 1.6, joint - 0.3, left + 0.13, joint + 0.3)
     stack("Metal1", "Metal3", left - 1.6, joint)
     box("Metal3", 202.65, VB2_BUS[0] + 0.4, 203.35, joint + 0.35)
     box("Metal3", 202.65, joint - 0.35, left - 1.6, joint + 0.35)
     stack("Metal2", "Metal3", 203.0, sum(VB2_BUS) / 2)
-    box("Metal1", right - 0.13, rows[-1] - width + 0.02, right + 1.95, rows[-1] - 0.02)
-    stack("Metal1", "Metal5", right + 1.6, rows[-1] - width / 2)
-    box("Metal5", right + 0.9, rows[-1] - 0.6, right + 2.3, 118.0)
+
+    bottom_end = ends[last]
+    outward = 1.0 if last == "right" else -1.0
+    box("Metal1", bottom_end - 0.13 * outward, rows[-1] - width + 0.02, bottom_end + 1.95 * outward, rows[-1] - 0.02)
+    stack("Metal1", "Metal5", bottom_end + 1.6 * outward, rows[-1] - width / 2)
+    if last == "right":
+        box("Metal5", bottom_end + 0.9, rows[-1] - 0.6, bottom_end + 2.3, 118.0)
+    else:
+        box("Metal5", 185.0, rows[-1] - 0.6, bottom_end - 0.9, rows[-1] + 0.1)
     text("Metal3", "bref", 200.0, sum(BREF_BUS) / 2)
+
+    # standby clamp from vdd to vb2 beside the tap, collector and base on vdd, emitter into the tap line
+    clamp_x, clamp_y = 196.0, 90.0
+    place("npn13G2", {"Nx": 1}, clamp_x, clamp_y)
+    box("Metal1", clamp_x - 0.7, clamp_y + 1.01, clamp_x + 0.7, 101.8)
+    box("Metal1", clamp_x - 0.7, 86.0, clamp_x + 0.7, clamp_y - 1.02)
+    box("Metal1", 191.5, 86.0, clamp_x + 0.7, 86.6)
+    box("Metal1", 191.5, 86.0, 192.1, 101.8)
+    box("Metal1", 191.5, 101.2, clamp_x + 0.7, 101.8)
+    stack("Metal1", "TopMetal2", clamp_x, 101.5)
+    box("TopMetal2", clamp_x - 1.0, 100.8, clamp_x + 1.0, VDD_BUS[0] + 0.5)
+    stack("Metal2", "Metal3", clamp_x, clamp_y - 0.0075)
+    box("Metal3", clamp_x - 0.35, clamp_y - 0.35, 203.35, clamp_y + 0.35)
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
