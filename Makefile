@@ -1,6 +1,6 @@
 VENV := build/venv
 BIN := $(abspath $(VENV))/bin
-BENCHES := sparam noise concurrent op mirror_loop model rx_ac rx_passive rx_noise rx_blocker rx_supply
+BENCHES := sparam noise concurrent op mirror_loop model rx_ac rx_passive rx_noise rx_blocker rx_supply standby power_cycle off_state
 CONFIGS := $(wildcard signoff/*.toml)
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS := build/gds/hoatwin_core.gds

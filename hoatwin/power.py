@@ -1,4 +1,4 @@
-"""Power-down figures of hoatwin_rx with the bench mixer load, from the standby, power_cycle and off_state decks."""
+"""Power-down figures of hoatwin_rx with the bench mixer load, from the standby, power_cycle and off_state decks and make wake."""
 import math
 import os
 import sys
