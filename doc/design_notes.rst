@@ -552,3 +552,15 @@ vb2 bypass, and a fraction of a percent of it survives averaging as an error
 of the integration method. The drift in long bursts was therefore read from
 transients of the free node, and Q1's rectified current from its emitter
 current through Le, which does not pass through the vb2 bypass.
+
+Tone gains through a wake
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make wake` ran once at tt on the schematic, with both tones at -30 dBm at
+rfin and the 4 ps step over 650 ns. Both gains at the mixer input stayed
+within 0.5 dB of their final values (18.71 dB at 2.44 GHz, 13.61 dB at
+5.25 GHz) from 108 ns after en rose, where the power_cycle bench at tt gives
+a wake of 109 ns on the bias. The gains are read in hann windows of 20
+periods, and the 5.25 GHz course ripples by 0.17 dB about its final value,
+which is leakage of the 2.44 GHz tone into its 3.8 ns windows. The run took
+about 4 minutes of one core.
