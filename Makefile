@@ -87,10 +87,10 @@ linearity: setup model
 hbm: setup layout
 	PATH=$(BIN):$$PATH signoff sim benches/hbm.toml hbm --corner tt --out build/hbm
 
-# outside ci: 2.44 and 5.25 GHz tones at -30 dBm through a whole wake at tt, on the schematic,
+# outside ci: 2.44 and 5.25 GHz tones at -30 dBm through a whole wake at tt, on the extracted cells,
 # their gains against time in build/wake/wake.md and build/wake/wake.png
-wake: setup
-	PATH=$(BIN):$$PATH signoff sim benches/wake.toml wake_tones --corner tt --schematic --samples 0 --out build/wake/runs
+wake: setup layout
+	PATH=$(BIN):$$PATH signoff sim benches/wake.toml wake_tones --corner tt --samples 0 --out build/wake/runs
 	PATH=$(BIN):$$PATH python3 -m hoatwin.power wake build/wake/runs/spec/wake_tones/tt build/wake
 
 # datasheet plots in doc/, from build/signoff/hoatwin and the make mismatch and make linearity runs

@@ -13,7 +13,7 @@ from matplotlib.lines import Line2D  # noqa: E402
 from matplotlib.ticker import MaxNLocator, NullFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
-from hoatwin import linearity, mismatch, model, receiver, rf, sweeps  # noqa: E402
+from hoatwin import linearity, mismatch, model, power, receiver, rf, sweeps  # noqa: E402
 from hoatwin.crossings import CrossingError, read_printed  # noqa: E402
 from hoatwin.touchstone import LIMITS, RunError, core_source, corner_folder, read_corners  # noqa: E402
 
@@ -35,6 +35,7 @@ SPECTRUM_CORNER = "tt"
 SPECTRUM_SPAN = (2.40e9, 2.48e9)
 SPECTRUM_FLOOR_DBM = -180.0
 BLOCKER_HEADER = "blocker_dbm,gain_2g44_db"
+WAKE_SPAN = (power.WAKE_EDGE - 20e-9, power.WAKE_EDGE + 380e-9)
 
 
 class Source:
@@ -207,6 +208,23 @@ def read_blocker(source):
 def read_rx_gain(source):
     """{corner: (frequency, receiver gain in dB)} from the wide sweep of the rx_ac bench."""
     return {corner: receiver.wide_gain(source.folder("rx_ac", corner)) for corner in source.corners}
+
+
+def read_wake(source):
+    """{corner: (time from en rising, Ic1, vb2)} through the wake of the power_cycle bench."""
+    courses = {}
+    for corner in source.corners:
+        path = source.folder("power_cycle", corner) / power.CYCLE_FILE
+        try:
+            data = power.read_waves(path, power.CYCLE_COLUMNS)
+        except power.MeasurementError as error:
+            raise RunError(str(error)) from error
+        time = data["time"]
+        inside = (time >= WAKE_SPAN[0]) & (time <= WAKE_SPAN[1])
+        if time[0] > WAKE_SPAN[0] or time[-1] < WAKE_SPAN[1]:
+            raise RunError(f"{path}: the record does not span the wake")
+        courses[corner] = (time[inside] - power.WAKE_EDGE, data[power.IC1][inside], data[power.VB2][inside])
+    return courses
 
 
 def read_sweeps(source):
@@ -457,6 +475,22 @@ def draw_rx_gain(curves, source, path):
            f"extracted core and buffer with the bench mixer load, run {source.runs}")
 
 
+def draw_wake(courses, source, path):
+    figure, (current, base) = new_figure(2)
+    for index, corner in enumerate(source.corners):
+        time, ic1, vb2 = courses[corner]
+        current.plot(time * 1e9, ic1 * 1e3, color=f"C{index}", lw=1, label=corner)
+        base.plot(time * 1e9, vb2, color=f"C{index}", lw=1, label=corner)
+    for axis, label in ((current, "Ic1 (mA)"), (base, "vb2 (V)")):
+        axis.axvline(0, color="0.5", lw=0.6, ls="--")
+        axis.set_xlabel("time from en rising (ns)")
+        axis.set_ylabel(label)
+        axis.grid(True, lw=0.3)
+    current.legend(fontsize=7, loc="lower right")
+    finish(figure, "Wake: Ic1 and vb2 after en rises, references stepped with en", source, path,
+           f"extracted core and buffer with the bench mixer load, run {source.runs}")
+
+
 # plot name: source folder, reader, drawer
 PLOTS = {
     "s21_s11": ("run", read_sparameters, draw_s21_s11),
@@ -468,6 +502,7 @@ PLOTS = {
     "iip3": ("linearity", read_sweeps, draw_iip3),
     "blocker": ("run", read_blocker, draw_blocker),
     "rx_gain": ("run", read_rx_gain, draw_rx_gain),
+    "wake": ("run", read_wake, draw_wake),
 }
 SOURCES = {"run": Source, "mismatch": Source, "linearity": Sweeps}
 

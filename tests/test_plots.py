@@ -149,8 +149,22 @@ def write_linearity(folder, runs):
     return folder
 
 
+def write_power_cycle(folder, scale):
+    # ic1 and vb2 rise with a 20 ns time constant after en rises at 50 ns, scaled for each corner
+    folder.mkdir(parents=True)
+    time = np.arange(0, 2.45e-6 + 1e-9, 1e-9)
+    rise = np.where(time > 50e-9, 1 - np.exp(-(time - 50e-9) / 20e-9), 0.0)
+    ones = np.ones(time.size)
+    table = np.column_stack([time, 1.8 * ones, -rise * 6e-3, 1.8 * (time > 50e-9), scale * 5e-3 * rise,
+                             1.17 + 0.19 * rise, 1.8 - 0.15 * rise])
+    header = "time v(vdd) i(vdd) v(en) i(l.xdut.xlna.xle.llead_a) v(xdut.xlna.xcore.vb2) v(xdut.xbuffer.fcoll)"
+    np.savetxt(folder / "power_cycle.txt", table, fmt="% .10e", header=header, comments="")
+
+
 def write_run(runs, waves):
     write_netlist(runs)
+    for index, corner in enumerate(CORNERS):
+        write_power_cycle(runs / "spec" / "power_cycle" / corner, 1 + 0.1 * index)
     write_model_bench(runs, waves)
     for corner, gain_db in zip(CORNERS, RX_GAINS_DB):
         write_rx_wide(runs / "spec" / "rx_ac" / corner, gain_db)
@@ -236,7 +250,7 @@ def test_draws_every_plot(folders, tmp_path):
     written = plots.draw(folders, out, limits=LIMITS)
     assert sorted(path.name for path in written) == ["blocker.png", "iip3.png", "mismatch.png", "model_s21.png",
                                                      "mu.png", "nf.png", "rx_gain.png", "s21_s11.png",
-                                                     "two_tone.png"]
+                                                     "two_tone.png", "wake.png"]
     for path in written:
         assert png_size(path) == (640, 360)
         assert path.stat().st_size < 80_000
@@ -421,3 +435,29 @@ def test_missing_model_file_draws_nothing(folders, tmp_path, monkeypatch, capsys
     errors = capsys.readouterr().err
     assert f"tt/{name}" in errors and "missing" in errors
     assert list(out.iterdir()) == []
+
+
+def test_wake_course_from_en_rising(folders):
+    courses = plots.read_wake(plots.Source(folders["run"], LIMITS))
+    for index, corner in enumerate(CORNERS):
+        time, ic1, vb2 = courses[corner]
+        assert time[0] == pytest.approx(-20e-9, abs=1e-12)
+        assert ic1[time <= 0].max() == pytest.approx(0.0, abs=1e-12)
+        assert ic1[np.isclose(time, 100e-9, atol=1e-12)][0] == pytest.approx(
+            (1 + 0.1 * index) * 5e-3 * (1 - np.exp(-5)), rel=1e-6)
+        assert vb2[-1] == pytest.approx(1.36, abs=1e-3)
+
+
+def test_garbled_power_cycle_fails(folders):
+    path = folders["run"] / "spec" / "power_cycle" / "fast_hot" / "power_cycle.txt"
+    path.write_text(path.read_text().replace("1.8000000000e+00", "1.8x", 1))
+    with pytest.raises(RunError):
+        plots.read_wake(plots.Source(folders["run"], LIMITS))
+
+
+def test_short_power_cycle_record_fails(folders):
+    path = folders["run"] / "spec" / "power_cycle" / "tt" / "power_cycle.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:200]) + "\n")
+    with pytest.raises(RunError, match="does not span the wake"):
+        plots.read_wake(plots.Source(folders["run"], LIMITS))
