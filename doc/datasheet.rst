@@ -4,11 +4,14 @@ Hoatwin datasheet
 Hoatwin is a concurrent dual-band low-noise amplifier for IHP SG13G2. One
 single-ended npn13G2 cascode with inductive emitter degeneration amplifies
 2.40 to 2.48 GHz and 5.15 to 5.35 GHz at the same time, from one 50 ohm input
-into a 50 ohm load. It draws 9.6 mW from 1.8 V at tt on the extracted core
+into a 50 ohm load. It draws 9.5 mW from 1.8 V at tt on the extracted core
 (sign-off run under Performance). The IP is a drawn core of 430 by 262 um
 with five external coils. On a receiver chip it drives the I and Q mixers
 through hoatwin_buffer, a drawn output buffer of 122 by 125 um, and the two
-form the receiver top level hoatwin_rx (section Receiver output).
+form the receiver top level hoatwin_rx (section Receiver output). en switches
+every block off while the radio transmits (section Power-down), and rfin
+carries the kit's ESD diodes in a third drawn cell, hoatwin_esd (section RF
+input protection).
 
 Operating principle
 -------------------
@@ -45,10 +48,12 @@ rfout  RF output   50 ohm load, DC blocked by Cout
 vdd    supply      1.71 to 1.89 V
 gnd    ground      substrate, emitter return and divider return
 iref   bias input  250 uA, sourced from vdd into the mirror
+en     enable      1.8 V CMOS in the vdd domain, high for on
 =====  ==========  ==========================================================
 
-The core adds the coil terminals tank, gate, emit, coll and notch. All ten
-are TopMetal2 pins on the core edge.
+The core adds the coil terminals tank, gate, emit, coll and notch. All eleven
+are TopMetal2 pins on the core edge. hoatwin_esd has the pins rfin, vdd and
+gnd and is placed at the rfin pin.
 
 Coils
 -----
@@ -62,7 +67,7 @@ given by layout/core.py.
 Coil  Nodes        L (nH)     Leads               Core trace
 ====  ===========  =========  ==================  ===========================
 Lg    rfin, tank   1.316      2 x 100 um x 10 um  7.08 pH, 22.0 mohm
-Ls    tank, gate   2.085      2 x 100 um x 10 um  103 pH, 1.06 ohm
+Ls    tank, gate   2.30       2 x 100 um x 10 um  103 pH, 1.06 ohm
 Le    emit, gnd    0.2156     2 x 60 um x 20 um   5.23 pH, 3.27 mohm
 Lp    coll, vdd    1.523      2 x 100 um x 10 um  111 pH, 0.445 ohm
 L1    coll, notch  3.639      2 x 100 um x 10 um  none
@@ -76,7 +81,8 @@ Condition                  Range
 =========================  ===========================================
 supply vdd                 1.71 to 1.89 V
 temperature                -40 to 105 C
-reference current IREF     250 uA, from vdd
+reference current IREF     250 uA, from vdd, off while en is low
+enable en                  vdd for on, gnd for off
 source and load            50 ohm
 process                    tt, and ss and ff with the kit's HBT, rppd
                            and MIM sections at wcs and bcs
@@ -90,8 +96,9 @@ Performance
 -----------
 
 Every figure below and in the sections that follow comes from one run,
-`signoff run signoff/hoatwin.toml` in the clean-clone CI run of commit f55dad8
-on 2026-12-23, which ended SIGNOFF PASS, unless a section names another run.
+`signoff run signoff/hoatwin.toml` on commit 0266365 on 2026-12-23, in a work
+tree whose cells `make layout` had built from that commit, which ended
+SIGNOFF PASS, unless a section names another run.
 Source E is the extracted cells (capacitance only) with the coils and the
 cells' own traces, and M is the Verilog-A model fitted at the same corner. The
 mismatch rows take 10 fixed-seed samples at tt. Rows marked stretch are
@@ -100,32 +107,32 @@ printed and gate nothing.
 =====================================  ==============  ==============  =========  ========  =========  ========  ======
 Row                                    Limit           tt              slow_cold  slow_hot  fast_cold  fast_hot  Source
 =====================================  ==============  ==============  =========  ========  =========  ========  ======
-S21 at 2.44 GHz (dB)                   >= 10           18.51           18.06      15.03     20.83      18.38     E
-S21 at 5.25 GHz (dB)                   >= 8            13.41           14.02      11.42     14.71      12.62     E
-lowest S21, 2.40 to 2.48 GHz (dB)                      18.14           17.36      14.27     20.71      18.25     E
-lowest S21, 5.15 to 5.35 GHz (dB)                      13.33           13.85      11.22     14.61      12.53     E
-worst S11 in both bands (dB)           <= -7           -17.07          -13.50     -12.29    -12.19     -13.32    E
-worst NF, 2.40 to 2.48 GHz (dB)        <= 4.5          2.26            2.28       3.50      1.49       2.32      E
-worst NF, 5.15 to 5.35 GHz (dB)        <= 5.5          1.83            1.51       2.67      1.29       2.21      E
-notch depth (dB)                       >= 15           25.14           23.58      23.73     25.76      26.11     E
+S21 at 2.44 GHz (dB)                   >= 10           18.49           18.03      15.00     20.80      18.35     E
+S21 at 5.25 GHz (dB)                   >= 8            13.36           13.96      11.36     14.66      12.56     E
+lowest S21, 2.40 to 2.48 GHz (dB)                      18.11           17.33      14.25     20.69      18.22     E
+lowest S21, 5.15 to 5.35 GHz (dB)                      13.27           13.78      11.16     14.56      12.48     E
+worst S11 in both bands (dB)           <= -7           -18.50          -13.36     -12.69    -12.19     -13.32    E
+worst NF, 2.40 to 2.48 GHz (dB)        <= 4.5          2.29            2.31       3.53      1.51       2.35      E
+worst NF, 5.15 to 5.35 GHz (dB)        <= 5.5          1.90            1.57       2.75      1.36       2.30      E
+notch depth (dB)                       >= 15           25.14           23.58      23.74     25.76      26.12     E
 lowest mu, 0.1 to 20 GHz               >= 1            1.0008          1.0010     1.0010    1.0007     1.0007    E
-lowest mu, 1 to 20 GHz                                 1.0116          1.0115     1.0111    1.0127     1.0122    E
-weaker tone gain, both tones (dB)      >= 8            13.30           13.85      11.29     14.61      12.57     E
-idle supply power (mW)                 <= 12           9.55                                                      E
-S21 at 2.44 GHz, 10 samples (dB)       >= 10           18.21                                                     E
-S21 at 5.25 GHz, 10 samples (dB)       >= 8            13.15                                                     E
-model S21 error at 2.44 GHz (dB)       <= 1            0.024           0.044      0.029     0.012      0.011     M
-model S21 error at 5.25 GHz (dB)       <= 1            0.045           0.076      0.074     0.010      0.022     M
-blocker error at -20 dBm (dB)          <= 0.5          0.048           0.010      0.061     0.048      0.074     M
-blocker error at -15 dBm (dB)          <= 0.5          0.105           0.330      0.078     0.485      0.033     M
-blocker error at -10 dBm (dB)          <= 0.5          0.017           0.018      0.018     0.051      0.015     M
-IIP3 at 2.44 GHz (dBm), stretch        >= -12          -8.05           -8.72      -7.55     -7.78      -6.61     M
+lowest mu, 1 to 20 GHz                                 1.0118          1.0117     1.0114    1.0129     1.0124    E
+weaker tone gain, both tones (dB)      >= 8            13.25           13.79      11.23     14.56      12.52     E
+idle supply power (mW)                 <= 12           9.54                                                      E
+S21 at 2.44 GHz, 10 samples (dB)       >= 10           18.14                                                     E
+S21 at 5.25 GHz, 10 samples (dB)       >= 8            13.06                                                     E
+model S21 error at 2.44 GHz (dB)       <= 1            0.023           0.046      0.035     0.006      0.003     M
+model S21 error at 5.25 GHz (dB)       <= 1            0.043           0.078      0.089     0.004      0.013     M
+blocker error at -20 dBm (dB)          <= 0.5          0.049           0.008      0.062     0.044      0.074     M
+blocker error at -15 dBm (dB)          <= 0.5          0.097           0.316      0.082     0.469      0.037     M
+blocker error at -10 dBm (dB)          <= 0.5          0.017           0.016      0.018     0.071      0.015     M
+IIP3 at 2.44 GHz (dBm), stretch        >= -12          -8.03           -8.70      -7.54     -7.76      -6.61     M
 cross-band 1 dB point (dBm), stretch   >= -15          -10 (b.)        -10 (b.)   -10 (b.)  -10 (b.)   -10 (b.)  M
-VCE of Q1 (V)                          0.4 to 0.8      0.559           0.422      0.541     0.579      0.716     E
-VCE of Q2 (V)                          1.1 to 1.35     1.228           1.276      1.158     1.299      1.161     E
-VCE of Q1, 10 samples (V)              0.4 to 0.8      0.558 to 0.565                                            E
-VCE of Q2, 10 samples (V)              1.1 to 1.35     1.224 to 1.230                                            E
-VCE of Q2, fast_hot at 1.71 V (V)      1.1 to 1.35                                                     1.118     E
+VCE of Q1 (V)                          0.4 to 0.8      0.559           0.419      0.541     0.577      0.718     E
+VCE of Q2 (V)                          1.1 to 1.35     1.229           1.279      1.157     1.300      1.159     E
+VCE of Q1, 10 samples (V)              0.4 to 0.8      0.557 to 0.563                                            E
+VCE of Q2, 10 samples (V)              1.1 to 1.35     1.226 to 1.230                                            E
+VCE of Q2, fast_hot at 1.71 V (V)      1.1 to 1.35                                                     1.116     E
 mirror loop phase margin (deg)         >= 45           70.8            68.7       85.4      56.8       71.2      E
 =====================================  ==============  ==============  =========  ========  =========  ========  ======
 
@@ -157,14 +164,14 @@ extracted core.
 ==========================  ======  =========  ========  =========  ========
 Figure                      tt      slow_cold  slow_hot  fast_cold  fast_hot
 ==========================  ======  =========  ========  =========  ========
-idle supply power (mW)      9.55    8.96       8.73      10.10      10.22
+idle supply power (mW)      9.54    8.95       8.72      10.09      10.20
 Ic1 (mA)                    4.86    4.81       4.68      4.86       4.92
-Ic1/IREF                    19.42   19.26      18.73     19.44      19.69
-vb2 (V)                     1.356   1.288      1.269     1.432      1.426
+Ic1/IREF                    19.42   19.26      18.73     19.44      19.70
+vb2 (V)                     1.355   1.285      1.269     1.430      1.429
 Vbe of Q1 (V)               0.776   0.849      0.702     0.837      0.685
-VCB of Q1 (V)               -0.217  -0.427     -0.162    -0.259     0.031
-VCB of Q2 (V)               0.433   0.412      0.431     0.448      0.453
-fT,eff with Miller (GHz)    39.1    44.6       26.4      57.6       35.6
+VCB of Q1 (V)               -0.217  -0.430     -0.161    -0.260     0.033
+VCB of Q2 (V)               0.434   0.414      0.430     0.449      0.450
+fT,eff with Miller (GHz)    39.1    44.5       26.4      57.6       35.6
 mirror crossover (MHz)      36.7    38.0       19.5      57.8       36.8
 ==========================  ======  =========  ========  =========  ========
 
@@ -176,8 +183,8 @@ at the core's terminal voltages.
 Model
 -----
 
-model/hoatwin_core.va is a Verilog-A description of hoatwin_core at its ten
-ports, compiled by OpenVAF (`make model`). It describes signals about the
+model/hoatwin_core.va is a Verilog-A description of hoatwin_core at its
+eleven ports in its on state (en carries no signal in it), compiled by OpenVAF (`make model`). It describes signals about the
 operating point and holds no bias of its own, so a deck that uses it drives
 vdd at 0 V and gives iref no reference current. Q1 is a transconductor on its
 intrinsic base-emitter voltage, ic1 = g1 vbe + g2 vbe^2 + g3 vbe^3, with
@@ -226,20 +233,20 @@ kenv xenv followed by a damped Gauss-Newton fit. A third transient at
 =============================================  ======  =========  ========  =========  ========
 Figure                                         tt      slow_cold  slow_hot  fast_cold  fast_hot
 =============================================  ======  =========  ========  =========  ========
-kenv (1/V^2)                                   -341    -553       -242      -484       -212
-tenv (ns)                                      1.40    1.01       2.01      0.51       1.61
-rms error of the fit (dB)                      0.044   0.024      0.050     0.041      0.058
-transistors' gain change at -20 dBm (dB)       -0.137  -0.242     -0.116    -0.235     -0.061
-model's gain change at -20 dBm (dB)            -0.185  -0.232     -0.178    -0.187     -0.135
-transistors' gain change at -15 dBm (dB)       -0.330  -0.570     -0.313    -0.525     -0.149
-model's gain change at -15 dBm (dB)            -0.226  -0.240     -0.391    -0.040     -0.182
-transistors' gain change at -10 dBm (dB)       -0.482  -0.850     -0.580    -0.724     -0.169
-model's gain change at -10 dBm (dB)            -0.465  -0.833     -0.562    -0.672     -0.154
+kenv (1/V^2)                                   -342    -556       -243      -487       -213
+tenv (ns)                                      1.41    1.02       2.00      0.51       1.65
+rms error of the fit (dB)                      0.044   0.024      0.050     0.048      0.058
+transistors' gain change at -20 dBm (dB)       -0.134  -0.238     -0.114    -0.230     -0.059
+model's gain change at -20 dBm (dB)            -0.183  -0.229     -0.176    -0.185     -0.134
+transistors' gain change at -15 dBm (dB)       -0.325  -0.562     -0.308    -0.516     -0.146
+model's gain change at -15 dBm (dB)            -0.228  -0.246     -0.390    -0.047     -0.183
+transistors' gain change at -10 dBm (dB)       -0.474  -0.845     -0.579    -0.714     -0.165
+model's gain change at -10 dBm (dB)            -0.458  -0.829     -0.561    -0.643     -0.150
 =============================================  ======  =========  ========  =========  ========
 
 The blocker error rows of section Performance are the magnitudes of the
 differences in this table. The smallest margin is at fast_cold and -15 dBm
-(0.485 dB against 0.5 dB).
+(0.469 dB against 0.5 dB).
 
 .. figure:: model_s21.png
 
@@ -261,14 +268,14 @@ two third-order products.
 =============================================  ======  =========  ========  =========  ========
 Figure                                         tt      slow_cold  slow_hot  fast_cold  fast_hot
 =============================================  ======  =========  ========  =========  ========
-IIP3, model (dBm)                              -8.05   -8.72      -7.55     -7.78      -6.61
-IIP3, transistors (dBm)                        -7.56   -8.47      -7.38     -7.31      -6.24
-IM3 error, model against transistors (dB)      1.00    0.55       0.35      0.93       0.74
-tone gain error at 2.44 GHz, both tones (dB)   0.002   0.027      0.013     0.014      0.019
-tone gain error at 5.25 GHz, both tones (dB)   0.020   0.067      0.059     0.003      0.011
+IIP3, model (dBm)                              -8.03   -8.70      -7.54     -7.76      -6.61
+IIP3, transistors (dBm)                        -7.52   -8.44      -7.36     -7.26      -6.20
+IM3 error, model against transistors (dB)      1.04    0.58       0.39      0.99       0.80
+tone gain error at 2.44 GHz, both tones (dB)   0.003   0.028      0.019     0.021      0.027
+tone gain error at 5.25 GHz, both tones (dB)   0.020   0.070      0.075     0.017      0.019
 xcp1, model (dBm), a bound                     -10     -10        -10       -10        -10
 xcp1 direction, model                          -1      -1         -1        -1         -1
-transistors' gain change at -10 dBm (dB)       -0.48   -0.85      -0.58     -0.72      -0.17
+transistors' gain change at -10 dBm (dB)       -0.47   -0.84      -0.58     -0.71      -0.17
 =============================================  ======  =========  ========  =========  ========
 
 The model agrees with the transistors on small-signal gain, on IM3, on both
@@ -281,13 +288,13 @@ from the model only up to -10 dBm. There the gain has moved by less than
 1 dB at every corner, so xcp1 is printed as a bound of -10 dBm (xcp1_bound =
 1) with its reason in the bench log, and the row's limit of -15 dBm is met
 by the bound. The transistors' own gain change at that level is -0.17 to
--0.85 dB.
+-0.84 dB.
 
 The IIP3 sweep comes from `make linearity`, which drives the model of each
-corner from -50 to -20 dBm per tone with the parameters of the CI run above.
+corner from -50 to -20 dBm per tone with the parameters of the run above.
 The sweep stops at -20 dBm per tone, whose two tones peak like one -14 dBm
 tone, inside the levels that the blocker rows check. IIP3 at -40 dBm is
--8.05, -8.72, -7.55, -7.78 and -6.61 dBm at tt, slow_cold, slow_hot,
+-8.03, -8.70, -7.54, -7.76 and -6.61 dBm at tt, slow_cold, slow_hot,
 fast_cold and fast_hot. Both products keep the 3:1 slope within 0.5 dB up to
 -42 dBm per tone at tt, -28 at slow_cold, -26 at slow_hot, -44 at fast_cold
 and -46 at fast_hot, with IIP3 within -10.26 to -6.03 dBm over those levels.
@@ -336,6 +343,7 @@ vdd     supply       1.71 to 1.89 V, also feeds iref and ibuf
 gnd     ground       as hoatwin
 iref    bias input   250 uA, as hoatwin
 ibuf    bias input   100 uA, sourced from vdd into the buffer's tail mirror
+en      enable       as hoatwin, to both cells
 ======  ===========  =========================================================
 
 The receiver benches load mixout with benches/mixer_load.spice, a bench part
@@ -350,23 +358,23 @@ for the route. The mixers' current is not counted in the IP's supply power.
 ==================================================  ==========  ======  =========  ========  =========  ========
 Row                                                 Limit       tt      slow_cold  slow_hot  fast_cold  fast_hot
 ==================================================  ==========  ======  =========  ========  =========  ========
-receiver gain at 2.44 GHz (dB)                      >= 10       18.11   18.21      15.20     19.92      17.46
-receiver gain at 5.25 GHz (dB)                      >= 8        13.13   14.34      11.82     13.80      11.72
-lowest gain, 2.40 to 2.48 GHz (dB)                              17.74   17.51      14.45     19.78      17.31
-lowest gain, 5.15 to 5.35 GHz (dB)                              13.04   14.17      11.63     13.72      11.66
-worst S11 at rfin in both bands (dB)                <= -7       -17.08  -13.48     -12.27    -12.20     -13.34
-worst NF at the mixer input, low band (dB)          <= 4.5      2.56    2.56       4.23      1.62       2.70
-worst NF at the mixer input, high band (dB)         <= 5.5      2.83    2.25       4.34      1.89       3.59
-notch (dB)                                          >= 15       25.28   24.09      24.27     25.61      25.97
+receiver gain at 2.44 GHz (dB)                      >= 10       18.09   18.18      15.18     19.90      17.44
+receiver gain at 5.25 GHz (dB)                      >= 8        13.08   14.29      11.78     13.76      11.68
+lowest gain, 2.40 to 2.48 GHz (dB)                              17.72   17.48      14.43     19.76      17.29
+lowest gain, 5.15 to 5.35 GHz (dB)                              12.99   14.12      11.58     13.68      11.62
+worst S11 at rfin in both bands (dB)                <= -7       -18.52  -13.34     -12.67    -12.19     -13.33
+worst NF at the mixer input, low band (dB)          <= 4.5      2.59    2.58       4.26      1.65       2.73
+worst NF at the mixer input, high band (dB)         <= 5.5      2.90    2.32       4.41      1.95       3.67
+notch (dB)                                          >= 15       25.29   24.09      24.28     25.61      25.98
 notch frequency (GHz)                                           3.375   3.225      3.220     3.555      3.545
-isolation at 2.44 GHz (dB)                                      100.4   101.6      97.2      104.4      99.9
-isolation at 3.845 GHz (dB)                                     103.9   101.0      97.1      112.4      108.9
-isolation at 5.25 GHz (dB)                                      88.0    87.4       84.0      92.2       88.8
-least isolation of the three (dB)                   >= 40       88.0    87.4       84.0      92.2       88.8
-lowest real part into the buffer (mS)               >= 0        18.80   17.27      16.41     21.22      20.64
-gain change under a -15 dBm blocker (dB)            <= 1        0.346   0.578      0.346     0.531      0.168
-collector-current change beside it (dB)                         0.433   0.643      0.410     0.636      0.268
-idle supply power (mW)                              <= 12       11.50
+isolation at 2.44 GHz (dB)                                      100.5   101.6      97.2      104.4      100.0
+isolation at 3.845 GHz (dB)                                     104.0   101.0      97.1      112.4      108.9
+isolation at 5.25 GHz (dB)                                      88.0    87.5       84.1      92.3       88.9
+least isolation of the three (dB)                   >= 40       88.0    87.5       84.1      92.3       88.9
+lowest real part into the buffer (mS)               >= 0        18.71   17.18      16.28     21.16      20.55
+gain change under a -15 dBm blocker (dB)            <= 1        0.340   0.568      0.341     0.521      0.165
+collector-current change beside it (dB)                         0.426   0.632      0.404     0.625      0.265
+idle supply power (mW)                              <= 12       11.49
 VCE of the follower (V)                                         0.671   0.726      0.602     0.733      0.600
 VCE of the tail (V)                                             0.981   0.826      0.954     1.020      1.153
 buffer headroom, the smaller of the two (V)         >= 0.3      0.671   0.726      0.602     0.733      0.600
@@ -390,8 +398,8 @@ Under that blocker the transconductor's VCE stays at or under 1.50 V and its
 base-collector junction forward by 0.20 V at most, and the follower's VCE
 falls to 0.33 V at its lowest (fast_hot). The supply power counts vdd, iref
 and ibuf, from 20 ns of an idle transient at tt. Over the 10 mismatch samples
-at tt the receiver gain is 17.86 to 18.41 dB at 2.44 GHz and 12.93 to
-13.43 dB at 5.25 GHz.
+at tt the receiver gain is 17.76 to 18.32 dB at 2.44 GHz and 12.83 to
+13.30 dB at 5.25 GHz.
 
 .. figure:: rx_gain.png
 
@@ -404,20 +412,155 @@ extraction of the buffer, and holds its headroom on the buffer alone, fed
 from 50 ohm at rfout and loaded with the mixer load, at every corner (0.600 V
 at fast_hot).
 
+Power-down
+----------
+
+en (1.8 V CMOS in the vdd domain, high for on) switches the IP off while the
+radio transmits. Each drawn cell has its own hv inverter, which makes enb.
+Low, en opens both ends of the cascode base divider through an sg13_hv_pmos
+(120 um, 77 ohm at tt) at vdd and an sg13_hv_nmos (10 um, 238 ohm) at gnd,
+and sg13_hv_nmos clamps pull the mirror node iref and the buffer's tail
+mirror node ibuf to gnd, so every HBT is off. The switches' on-resistances
+stand in the ratio of the divider's segments, so vb2 keeps its tap while on.
+The system's bias generator must turn IREF and IBUF off with en. The inverter
+switches near 1 V, so that the divider's top opens before its bottom as en
+falls.
+
+Off, nothing else holds the inner nodes of the stacks. A standby divider of
+20 rhigh segments (about 4.4 Mohm at tt) from vdd to gnd holds vb2 at
+0.70 vdd, so Q1 and Q2 share vdd, and a diode-connected npn13G2 from vdd to
+vb2 feeds the base current of Q2 while the transmitter's leak makes the off
+Q1 rectify. The follower's base stays at vdd through the termination, so an
+rhigh sink of the same size on femit holds the emitter a Vbe down, and the
+follower and the tail share vdd in the same way. While on, the standby
+divider draws about 0.4 uA beside the main divider's 0.2 mA and the sink
+about 0.3 uA of the tail's 1 mA.
+
+================================  =======================================================
+Item                              Requirement
+================================  =======================================================
+en high                           vdd, within the supply range
+en low                            gnd
+en driver                         1 kohm output resistance and 1 ns edges are simulated
+IREF and IBUF                     off while en is low, on with en, with edges of 5 ns or
+                                  less
+wake                              the bias is within 6% of final 133 ns or less after en
+                                  rises at every corner
+transmitter leak while off        up to 0 dBm at rfin at 2.44 or 5.25 GHz, ending before
+                                  en rises
+================================  =======================================================
+
+==================================================  ===========  ======  =========  ========  =========  ========
+Row                                                 Limit        tt      slow_cold  slow_hot  fast_cold  fast_hot
+==================================================  ===========  ======  =========  ========  =========  ========
+standby current, en low, references off (uA)       <= 1 at tt,  0.684   0.425      0.660     0.800      1.246
+                                                    <= 10
+wake time (ns)                                      <= 1000      111.3   133.2      113.4     107.4      90.7
+Ic1 within 6% of final (ns)                                      111.3   133.2      113.4     107.4      90.7
+vb2 within 6% of final (ns)                                      4.1     4.9        0         4.1        0
+tail current within 6% of final (ns)                             38.2    45.3       40.2      35.6       31.7
+sleep time, supply under 10 uA (ns)                 <= 1000      23.8    24.1       35.8      17.8       24.3
+off-state margin, least of every junction (V)       >= 0         0.322   0.322      0.355     0.234      0.174
+off-state margin, 2.44 GHz tone (V)                              0.322   0.322      0.355     0.234      0.174
+off-state margin, 5.25 GHz tone (V)                              0.371   0.322      0.356     0.300      0.175
+junction with the least margin                                   Q2 VCE  Q2 VCE     tail VCE  Q2 VCE     tail VCE
+==================================================  ===========  ======  =========  ========  =========  ========
+
+The power-down rows are the project's own, from the standby, power_cycle and
+off_state benches of the run under Performance, on hoatwin_rx with the bench
+mixer load and the extracted cells. The standby current is the vdd supply
+current of a transient with en low and the references off. Wake and sleep
+are read on the bias at a 1 ns step: the wake ends when Ic1 (the current of
+the Le coil), vb2 and the buffer's tail current (read across the follower's
+sense pair) all stay within 6% of their final values, which holds both tone
+gains within 0.5 dB, and the sleep ends when the vdd current stays under
+10 uA. vb2 is within 6% of its final value when en rises at the hot corners,
+where the standby divider already holds it there. The off-state margin is the
+least margin of every HBT junction of the IP (Q1, Q2, Qref, the standby
+clamp, the follower, the tail units and the buffer's reference) to the
+npn13G2 card's vbe_max of 1.6 V, vce_max of 1.6 V and vbc_max of 5.1 V, read
+from the kit's sg13g2_hbt_mod.lib, under a 0 dBm tone at rfin for 145 ns and
+then through the wake, each tone in its own run at the 4 ps step. At
+fast_hot the tail's VCE reaches 1.426 V and Q1's 1.425 V.
+
+.. figure:: wake.png
+
+   Ic1 and vb2 through a wake at the five corners, en rising at time zero
+   with IREF and IBUF stepped with it, extracted core and buffer.
+
+`make wake` runs the 2.44 and 5.25 GHz tones at -30 dBm through a whole wake
+at tt at the 4 ps step, outside CI. On the extracted cells (the run of
+commit aec535c) both gains at the mixer input are within 0.5 dB of their
+final values, 18.00 and 12.97 dB, from 110 ns after en rises, which the bias
+wake of 111 ns at tt predicts.
+
+The off-state run stops at 300 ns to keep CI short. A burst of a microsecond
+or more lets the rectified current of the off Q1 move vb2 further, by the
+time constant of the standby divider and the vb2 bypass. The design notes
+record runs of 1 us at the slow corners, where Q2's VCE settles under
+1.24 V at slow_hot and is extrapolated to peak near 1.49 V at slow_cold.
+
+RF input protection
+-------------------
+
+rfin carries the kit's ESD diodes in hoatwin_esd, a drawn cell of 32 by 49 um
+that is placed at the rfin pin: diodevss_2kv from rfin to gnd and
+diodevdd_2kv from rfin to vdd, which the kit rates for 2 kV HBM. Their
+junctions and wiring put 84 fF across rfin at tt (81 to 88 fF over the
+corners, row esd_rfin_capacitance of signoff/hoatwin_esd.toml), and the input
+match is tuned with them in place (Ls 2.30 nH). The kit's KLayout LVS deck
+extracts the diodes and Magic the cell's wiring capacitance, because Magic
+extracts no ESD device, and `make layout` writes that netlist.
+
+The positive discharge path from rfin closes through diodevdd_2kv into vdd,
+so the chip's pad ring must clamp vdd to gnd. The IP carries no such clamp,
+because the kit's thin-oxide nmoscl_2 leaks up to 30 uA on a 1.8 V supply at
+fast devices and 105 C, which would break the standby current.
+
+`make hbm` discharges 100 pF at 2 kV of each polarity through 7.5 uH and
+1.5 kohm into rfin of the powered IP at tt, with the kit's vdd pad cell
+(sg13g2_IOPadVdd) standing for the chip's clamp. The kit's compact models are
+not qualified at ESD currents, so the figures are a record of the clamping
+path and not a rating.
+
+==============================================  =============  =============
+Figure                                          +2 kV          -2 kV
+==============================================  =============  =============
+peak discharge current (A)                      1.214          -1.215
+peak rfin voltage (V)                           12.42          -8.10
+peak vdd (V)                                    2.53           1.81
+peak current of diodevdd_2kv (A)                1.124          -0.0003
+peak current of diodevss_2kv (A)                -0.090         1.215
+peak current of the pad clamp (mA)              2.6            0.07
+Q1 base-emitter voltage, lowest / highest (V)   0.41 / 1.07    -3.02 / 0.85
+Q1 base-collector voltage, lowest / highest     -0.58 / 0.87   -3.75 / 0.50
+(V)
+Q1 collector-emitter voltage, lowest /          0.12 / 1.03    0.35 / 1.81
+highest (V)
+==============================================  =============  =============
+
+At -2 kV the fall at rfin reaches the base of Q1 through the input tank, Ls
+and Ccouple while Le holds the emitter, and the base-emitter junction is
+reverse biased to -3.0 V, beyond the card's vbe_max. The diodes at rfin do
+not limit that swing. An unpowered discharge did not converge in ngspice and
+is not recorded (design notes, section ESD diodes at the RF input).
+
 Mismatch
 --------
 
 `make mismatch` runs 100 fixed-seed mismatch samples of sparam and op at tt on
-the extracted core (seeds 1 to 100, 33 s on four processes).
+the extracted core (seeds 1 to 100, 587 s on four processes beside other runs).
+The table is its run at commit 0266365, with the ESD cell and the power-down
+switches in place.
 
 ====================  =======  ======  ======  ======  =======
 Figure                Nominal  Lowest  Mean    Sigma   Highest
 ====================  =======  ======  ======  ======  =======
-S21 at 2.44 GHz (dB)  18.51    18.16   18.53   0.147   18.94
-S21 at 5.25 GHz (dB)  13.41    13.10   13.43   0.131   13.79
-Ic1/IREF              19.42    17.96   19.49   0.633   21.30
-VCE of Q1 (V)         0.5594   0.5542  0.5593  0.0020  0.5648
-VCE of Q2 (V)         1.2283   1.2231  1.2283  0.0018  1.2323
+S21 at 2.44 GHz (dB)  18.49    18.10   18.47   0.158   18.99
+S21 at 5.25 GHz (dB)  13.36    13.00   13.34   0.139   13.79
+Ic1/IREF              19.42    17.37   19.40   0.703   21.70
+VCE of Q1 (V)         0.5588   0.5517  0.5587  0.0021  0.5636
+VCE of Q2 (V)         1.2289   1.2247  1.2290  0.0018  1.2352
 ====================  =======  ======  ======  ======  =======
 
 .. figure:: mismatch.png
@@ -430,18 +573,19 @@ Crossings
 `make crossings` runs sparam, noise and op at the crossings of process,
 passives, supply and temperature that the corners leave out, on the extracted
 core, and the S-parameters at tt with vdd fed through 1 nH and 0.2 ohm. Every
-figure is met in every case.
+figure is met in every case in its run at commit 0266365. The power-down
+benches were not run at these crossings.
 
 =============================================  ==========  ==========  =======  =======  =======  =====  =======  =======
 Case                                           S21 2.44    S21 5.25    S11      NF low   NF high  notch  VCE Q1   VCE Q2
 =============================================  ==========  ==========  =======  =======  =======  =====  =======  =======
-fast devices and passives, 105 C, 1.71 V       18.31       12.55       -13.60   2.32     2.23     26.13  0.5794   1.1180
-ss, hbt wcs, res and cap bcs, -40 C, 1.71 V    19.68       13.66       -15.22   1.60     1.53     25.87  0.4235   1.2743
-ss, hbt wcs, res and cap bcs, 105 C, 1.71 V    16.86       11.20       -14.63   2.56     2.67     26.16  0.5454   1.1527
-ff, hbt bcs, res and cap wcs, -40 C, 1.89 V    19.47       15.20       -14.88   2.13     1.25     23.77  0.5780   1.2995
-ff, hbt bcs, res and cap wcs, 105 C, 1.89 V    16.84       12.97       -16.19   3.20     2.17     24.01  0.7144   1.1630
-slow devices and passives, -40 C, 1.89 V       18.15       14.10       -13.66   2.28     1.49     23.58  0.5584   1.3193
-tt, supply through 1 nH and 0.2 ohm            18.43       13.38       -17.07                     24.85
+fast devices and passives, 105 C, 1.71 V       18.28       12.50       -13.59   2.35     2.31     26.14  0.5816   1.1159
+ss, hbt wcs, res and cap bcs, -40 C, 1.71 V    19.65       13.60       -16.11   1.63     1.59     25.87  0.4204   1.2774
+ss, hbt wcs, res and cap bcs, 105 C, 1.71 V    16.84       11.15       -15.80   2.59     2.75     26.17  0.5461   1.1520
+ff, hbt bcs, res and cap wcs, -40 C, 1.89 V    19.45       15.14       -14.65   2.15     1.31     23.76  0.5770   1.3005
+ff, hbt bcs, res and cap wcs, 105 C, 1.89 V    16.82       12.92       -17.07   3.23     2.25     24.02  0.7162   1.1612
+slow devices and passives, -40 C, 1.89 V       18.13       14.04       -13.51   2.30     1.56     23.58  0.5556   1.3221
+tt, supply through 1 nH and 0.2 ohm            18.42       13.34       -18.58                     24.89
 =============================================  ==========  ==========  =======  =======  =======  =====  =======  =======
 
 S21, S11, NF and the notch are in dB and VCE in V. The lowest mu of every
@@ -453,7 +597,29 @@ S-parameter files
 `make touchstone` runs the sparam bench at the five corners and writes
 build/touchstone/hoatwin_CORNER.s2p, with 50 ohm S-parameters of the
 extracted core and its coils from 0.1 to 20 GHz in 10 MHz steps, for use in a
-system simulator. Each file names its corner and run in its comment lines.
+system simulator. The two-port noise parameters follow in the Touchstone
+noise block from 1 to 8 GHz in 10 MHz steps: NFmin in dB, the optimum source
+reflection as magnitude and angle, and Rn over 50 ohm. They are fitted at
+each frequency to .noise runs at seven noiseless source impedances (50, 25
+and 100 ohm, two with a series coil and two with a capacitor across the
+port), and NF of the 50 ohm source from the fit agrees with the noise bench
+within 1e-9 dB. Each file names its corner, its runs and the fit's misfit in
+its comment lines. The table is `make touchstone` at commit 0266365, on the
+extracted cells.
+
+==========  =========================================  =========================================
+Corner      2.44 GHz: NFmin (dB), abs, angle, Rn/50    5.25 GHz: NFmin (dB), abs, angle, Rn/50
+==========  =========================================  =========================================
+tt          1.52, 0.484, -1.0, 0.513                   1.79, 0.172, -5.6, 0.295
+slow_cold   1.39, 0.533, -2.0, 0.514                   1.45, 0.191, -19.3, 0.236
+slow_hot    2.40, 0.490, -3.7, 0.874                   2.60, 0.165, -39.2, 0.424
+fast_cold   0.99, 0.481, 0.0, 0.320                    1.24, 0.233, 13.9, 0.221
+fast_hot    1.70, 0.443, 1.6, 0.530                    2.20, 0.167, 15.7, 0.371
+==========  =========================================  =========================================
+
+At 2.44 GHz the optimum source is about 130 to 165 ohm, above the 50 ohm of
+the power match, so NF at 50 ohm lies 0.44 to 0.86 dB above NFmin there, and
+within 0.1 dB of it at 5.25 GHz.
 
 Layout
 ------
@@ -478,3 +644,12 @@ are added to the coils.
 The buffer passes DRC with no error, LVS and extraction in
 `signoff run signoff/hoatwin_buffer.toml`, and the series L and R of its RF
 traces from layout/buffer.py are in hoatwin_rx.
+
+The power-down group of the core (inverter, divider top switch and mirror
+clamp) sits between the rb row and the vb2 bypass, the divider's bottom
+switch at its gnd end, and the standby divider with its clamp device above
+the collector bar. In the buffer the inverter and tail clamp sit between the
+termination and the follower, and the femit sink runs under the decoupling.
+Each nmos has a substrate tie beside its source. hoatwin_esd passes DRC, LVS
+on the kit's KLayout deck and extraction in
+`signoff run signoff/hoatwin_esd.toml`.

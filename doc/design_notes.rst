@@ -649,7 +649,11 @@ bond wire of 1 nH and 0.2 ohm to vdd, and iref carries its 250 uA. The chip's
 vdd pad clamp is the kit's vdd pad cell, sg13g2_IOPadVdd (an RC-triggered
 hv NMOS clamp from vdd to gnd), in the bench only, and rfout is loaded by
 50 ohm. The kit's compact models are not qualified at ESD currents, so these
-figures are a record of the clamping path and not a rating.
+figures are a record of the clamping path and not a rating. The table is the
+run of `make hbm` on commit aec535c, with the extracted cells and the
+power-down switches in place (en held high). The first run, on the cells
+before the switches, differed only in the peak vdd at +2 kV (2.62 V) and in
+Q1's highest base-emitter voltage at +2 kV (1.05 V).
 
 .. list-table::
    :header-rows: 1
@@ -664,7 +668,7 @@ figures are a record of the clamping path and not a rating.
      - 12.42
      - -8.10
    * - peak vdd (V)
-     - 2.62
+     - 2.53
      - 1.81
    * - peak current of diodevdd_2kv, rfin to vdd (A)
      - 1.124
@@ -676,7 +680,7 @@ figures are a record of the clamping path and not a rating.
      - 2.6
      - 0.07
    * - Q1 base-emitter voltage, lowest / highest (V)
-     - 0.41 / 1.05
+     - 0.41 / 1.07
      - -3.02 / 0.85
    * - Q1 base-collector voltage, lowest / highest (V)
      - -0.58 / 0.87
@@ -686,7 +690,7 @@ figures are a record of the clamping path and not a rating.
      - 0.35 / 1.81
 
 The positive discharge flows through diodevdd_2kv into vdd and on through
-the bond wire into the board's decoupling, so vdd rises by 0.8 V and the pad
+the bond wire into the board's decoupling, so vdd rises by 0.7 V and the pad
 clamp takes only 2.6 mA. Most of the clamping voltage is the series
 resistance of the diode models (rs over the area, 8.3 ohm for diodevdd_2kv
 and 5.7 ohm for diodevss_2kv). At +2 kV rfin reaches 12.4 V, above the
@@ -788,3 +792,49 @@ a wake of 109 ns on the bias. The gains are read in hann windows of 20
 periods, and the 5.25 GHz course ripples by 0.17 dB about its final value,
 which is leakage of the 2.44 GHz tone into its 3.8 ns windows. The run took
 about 4 minutes of one core.
+Run again on the extracted cells (`make wake` on commit aec535c), both gains
+are within 0.5 dB of their final values (18.00 dB at 2.44 GHz, 12.97 dB at
+5.25 GHz) from 110 ns after en rises, against a wake of 111 ns on the bias
+in the power_cycle bench at tt. Before about 75 ns the mirror node is still
+charging and the gains stay 40 dB or more below their final values.
+
+Drawing the power-down switches
+-------------------------------
+
+The notes below come from the drawn core and buffer, checked with
+`signoff run --only drc,lvs,pex` on each cell.
+
+Latch-up spacing of the switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawn core failed LU.b at the inverter's nmos and the mirror
+clamp, whose N+ active lay more than 20 um from any substrate tie, the
+nearest being the ptap1 at the core's corners. Each nmos of the power-down
+groups now has a ptap1 beside its source, strapped to the source's gnd.
+
+Well tap at the edge of its well
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The buffer's ntap1 failed NBL.a (nBuLay width) while the drawn NWell around
+the pmos and the tap ended exactly at the tap's own NWell edge, and the core's
+failed with the well 0.06 um beyond it. The drawn NWell now reaches 0.46 um
+or more past the tap.
+
+Standby tap on the wrong end of the snake
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The standby divider is drawn as rows of rhigh joined end to end. When its tap
+moved from the seventh to the sixth segment, the joint fell on the rows' right
+end, away from the vb2 route, and LVS found vb2 on the wrong segments. The
+script now starts the snake from whichever side puts the tap's joint at the
+left and takes both ends from the row count.
+
+Termination fault shorted to en
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted termination fault, whose patch chains the six segments and takes
+vdd from the last one through a wide stack to its right, stopped with vdd and
+en shorted, because that stack now overlapped the en strap of the buffer's
+power-down group. The patch now takes vdd up over the last segment on
+Metal2, and the patched buffer passes DRC and LVS as before.
+

@@ -190,8 +190,12 @@ eased.
      - high
      - No clamp in the IP. The clamp that closes the positive ESD path
        belongs to the chip's pad ring and is an integration requirement.
-     - not built yet: standby_current at every corner, pending under
-       esd_input and power_down
+     - rows standby_current and standby_current_typical at every corner:
+       0.42 to 1.25 uA, 0.68 uA at tt, with the ESD diodes in place and no
+       clamp in the IP; sleep_time 18 to 36 ns. The integration requirement
+       is in the datasheet, section RF input protection, and make hbm
+       records the clamping path with the kit's vdd pad cell as the chip's
+       clamp
    * - B2
      - With en low and only the divider's return opened, vb2 stays at vdd,
        Q2 holds mid one Vbe below it, and Q1's VCE reaches 1.73 V at fast
@@ -199,10 +203,16 @@ eased.
        the top instead puts all of vdd on Q2.
      - high
      - Both ends of the divider switched, and a standby divider of rhigh
-       holds vb2 near 0.65 vdd while off, with the follower and its tail
-       split the same way.
-     - not built yet: off_state_soa at every corner with and without a
-       0 dBm tone, pending under power_down
+       (20 segments, about 4.4 Mohm) holds vb2 at 0.70 vdd while off. The
+       follower and its tail share vdd through an rhigh sink on femit. The
+       tap was raised from the planned 0.65 vdd, and a diode-connected
+       npn13G2 from vdd to vb2 was added, because a 0 dBm tone at rfin
+       makes the off Q1 rectify up to 0.55 mA, whose Q2 base current drains
+       vb2 over microseconds (design notes, section Power-down mode).
+     - row off_state_soa at every corner, 0 dBm at 2.44 and at 5.25 GHz for
+       145 ns and then the wake: 0.174 V of margin at worst (fast_hot, the
+       tail's VCE of 1.426 V against 1.6 V), on the extracted cells. Runs of
+       1 us of the tone outside CI are in the design notes
    * - B3
      - A bounded law for Q1 with g1 to g3 held differs from the cubic by
        only +0.12 dB at a -15 dBm blocker, where the model had to lose about
@@ -240,5 +250,8 @@ eased.
        make target outside CI.
      - CI wall time of f55dad8 on a clean clone: 429 s in all, with the
        spec step of signoff/hoatwin.toml 195 s and its faults 142 s, and the
-       rx_blocker bench 32 to 39 s per corner when run alone. The power-down benches are not
-       built yet.
+       rx_blocker bench 32 to 39 s per corner when run alone. With the
+       power-down benches, each off_state corner takes about 7.5 minutes of
+       one core, and the spec step of signoff/hoatwin.toml took 1096 s
+       in the run of commit 0266365, beside other runs on the machine. make wake (about 4 minutes at tt) holds both tone gains
+       within 0.5 dB of final from about 110 ns after en rises

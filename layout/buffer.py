@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import SHEET, THICKNESS, VIA, bar_inductance, draw_mos, draw_segment_column  # noqa: E402
+from core import SHEET, THICKNESS, VIA, bar_inductance, draw_mos, draw_segment_column, run_script  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "hoatwin_buffer.gds"
@@ -370,15 +370,7 @@ def draw(path=GDS):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv == ["--report"]:
-        print(trace_report())
-        return 0
-    path = Path(argv[0]) if argv else GDS
-    draw(path)
-    print(f"wrote {path}")
-    print(trace_report())
-    return 0
+    return run_script(sys.argv[1:] if argv is None else argv, draw, GDS, trace_report)
 
 
 if __name__ == "__main__":

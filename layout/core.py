@@ -585,16 +585,20 @@ def draw(path=GDS):
     return layout
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def run_script(argv, draw_cell, default, report):
+    """Command line of every layout script: a GDS path to draw, or --report for the figures alone."""
     if argv == ["--report"]:
-        print(via_report())
+        print(report())
         return 0
-    path = Path(argv[0]) if argv else GDS
-    draw(path)
+    path = Path(argv[0]) if argv else default
+    draw_cell(path)
     print(f"wrote {path}")
-    print(via_report())
+    print(report())
     return 0
+
+
+def main(argv=None):
+    return run_script(sys.argv[1:] if argv is None else argv, draw, GDS, via_report)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import SHEET, THICKNESS, bar_inductance  # noqa: E402
+from core import SHEET, THICKNESS, bar_inductance, run_script  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "hoatwin_esd.gds"
@@ -130,15 +130,7 @@ def draw(path=GDS):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv == ["--report"]:
-        print(strap_report())
-        return 0
-    path = Path(argv[0]) if argv else GDS
-    draw(path)
-    print(f"wrote {path}")
-    print(strap_report())
-    return 0
+    return run_script(sys.argv[1:] if argv is None else argv, draw, GDS, strap_report)
 
 
 if __name__ == "__main__":
