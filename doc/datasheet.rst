@@ -453,7 +453,7 @@ transmitter leak while off        up to 0 dBm at rfin at 2.44 or 5.25 GHz, endin
 ==================================================  ===========  ======  =========  ========  =========  ========
 Row                                                 Limit        tt      slow_cold  slow_hot  fast_cold  fast_hot
 ==================================================  ===========  ======  =========  ========  =========  ========
-standby current, en low, references off (uA)       <= 1 at tt,  0.684   0.425      0.660     0.800      1.246
+standby current, en low, references off (uA)        <= 1 at tt,  0.684   0.425      0.660     0.800      1.246
                                                     <= 10
 wake time (ns)                                      <= 1000      111.3   133.2      113.4     107.4      90.7
 Ic1 within 6% of final (ns)                                      111.3   133.2      113.4     107.4      90.7
@@ -532,11 +532,9 @@ peak vdd (V)                                    2.53           1.81
 peak current of diodevdd_2kv (A)                1.124          -0.0003
 peak current of diodevss_2kv (A)                -0.090         1.215
 peak current of the pad clamp (mA)              2.6            0.07
-Q1 base-emitter voltage, lowest / highest (V)   0.41 / 1.07    -3.02 / 0.85
-Q1 base-collector voltage, lowest / highest     -0.58 / 0.87   -3.75 / 0.50
-(V)
-Q1 collector-emitter voltage, lowest /          0.12 / 1.03    0.35 / 1.81
-highest (V)
+Q1 base-emitter voltage, low / high (V)         0.41 / 1.07    -3.02 / 0.85
+Q1 base-collector voltage, low / high (V)       -0.58 / 0.87   -3.75 / 0.50
+Q1 collector-emitter voltage, low / high (V)    0.12 / 1.03    0.35 / 1.81
 ==============================================  =============  =============
 
 At -2 kV the fall at rfin reaches the base of Q1 through the input tank, Ls

@@ -610,7 +610,7 @@ Pad cell read as a standard cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The HBM bench stopped with "the schematic of sg13g2_IOPadVdd has no .subckt",
-because signoff reads every sg13g2_ instance of a deck as a standard cell.
+because signoff reads every ``sg13g2_`` instance of a deck as a standard cell.
 The pad cell reaches the deck through a wrapper, benches/pad_clamp.spice,
 which benches/hbm.toml includes with the kit's I/O netlist. The operating
 point then found the matrix singular at the bulk of the cell's RC-trigger
