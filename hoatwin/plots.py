@@ -1,5 +1,8 @@
 import argparse
+import hashlib
+import json
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -48,12 +51,64 @@ class Source:
         self.netlist = core_source(self.runs)
         self.limits = Path(limits)
         self.corners = list(read_corners(limits))
+        self.origin = run_origin(self.runs)
 
     def caption(self):
-        return f"extracted core ({self.netlist}), run {self.runs}"
+        return f"extracted core ({self.netlist}), {self.origin}"
 
     def folder(self, bench, corner):
         return corner_folder(self.runs, bench, corner)
+
+
+def git(*arguments):
+    try:
+        return subprocess.run(["git", *arguments], capture_output=True, check=True,
+                              cwd=Path(__file__).resolve().parents[1]).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RunError(f"git {' '.join(arguments)} failed: {error}") from None
+
+
+def run_origin(runs):
+    """Names a run by its configuration and commit, never by its folder.
+
+    A signoff run's report lists the hash of every file it read, and each file under git must equal
+    HEAD's. A signoff sim run of make mismatch has no report, and its summary gives the revision."""
+    report = runs / "report.json"
+    if report.is_file():
+        try:
+            content = json.loads(report.read_text())
+            name, inputs = content["name"], content["inputs"]
+        except (ValueError, KeyError, TypeError) as error:
+            raise RunError(f"{report}: no name and inputs ({error})") from None
+        head = git("rev-parse", "--short", "HEAD").decode().strip()
+        differing = []
+        for recorded, digest in sorted(inputs.items()):
+            path = Path(recorded).as_posix()
+            parts = []
+            for part in path.split("/"):
+                if part == "..":
+                    parts.pop()
+                else:
+                    parts.append(part)
+            path = "/".join(parts)
+            if path.startswith("build/"):
+                continue
+            committed = hashlib.sha256(git("show", f"HEAD:{path}")).hexdigest()
+            if committed != digest:
+                differing.append(path)
+        if differing:
+            raise RunError(f"{report}: the run read {', '.join(differing)} other than at commit {head}, "
+                           "so run it again on a commit")
+        return f"signoff run of signoff/{name}.toml at commit {head}"
+
+    summary = runs.parent / "summary.md"
+    if not summary.is_file():
+        raise RunError(f"{runs}: neither report.json nor ../summary.md, so the run's commit is unknown")
+    found = re.search(r"`(signoff sim signoff/\S+\.toml)[^`]*` \(exit 0[^)]*\) on ip/ and benches/ at "
+                      r"commit (\w+) with no local changes", summary.read_text())
+    if not found:
+        raise RunError(f"{summary}: no clean commit and command of the run")
+    return f"{found.group(1).replace('signoff sim', 'signoff sim of')} at commit {found.group(2)}"
 
 
 class Sweeps:
@@ -73,9 +128,12 @@ class Sweeps:
         if len(origins) != 1:
             raise RunError(f"{self.folder}: the corners were swept with parameters from {len(origins)} runs")
         self.origin = origins.pop()
+        self.fitted_by = None
 
     def caption(self):
-        return f"model, make linearity run {self.folder}, parameters from {self.origin}"
+        if self.fitted_by is None:
+            raise RunError(f"{self.folder}: the swept parameters were not checked against a run")
+        return f"model, make linearity on the parameters fitted in the {self.fitted_by}"
 
     def check_parameters(self, runs):
         """The swept model cards must be the ones that the run's model bench fitted."""
@@ -87,6 +145,7 @@ class Sweeps:
                     raise RunError(f"{card}: missing")
             if swept.read_bytes() != fitted.read_bytes():
                 raise RunError(f"{swept} differs from {fitted}, run make linearity again on that run")
+        self.fitted_by = run_origin(Path(runs))
 
 
 def limit(limits, row, side):
@@ -472,7 +531,7 @@ def draw_rx_gain(curves, source, path):
     axis.grid(True, lw=0.3)
     axis.legend(fontsize=7, loc="lower right")
     finish(figure, "Receiver gain, source's available voltage to the mixer transconductor base", source, path,
-           f"extracted core and buffer with the bench mixer load, run {source.runs}")
+           f"extracted core and buffer with the bench mixer load, {source.origin}")
 
 
 def draw_wake(courses, source, path):
@@ -488,7 +547,7 @@ def draw_wake(courses, source, path):
         axis.grid(True, lw=0.3)
     current.legend(fontsize=7, loc="lower right")
     finish(figure, "Wake: Ic1 and vb2 after en rises, references stepped with en", source, path,
-           f"extracted core and buffer with the bench mixer load, run {source.runs}")
+           f"extracted core and buffer with the bench mixer load, {source.origin}")
 
 
 # plot name: source folder, reader, drawer

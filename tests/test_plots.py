@@ -1,5 +1,8 @@
+import hashlib
+import json
 import shutil
 import struct
+import subprocess
 import sys
 from pathlib import Path
 
@@ -161,8 +164,25 @@ def write_power_cycle(folder, scale):
     np.savetxt(folder / "power_cycle.txt", table, fmt="% .10e", header=header, comments="")
 
 
+def head(*arguments):
+    return subprocess.run(["git", *arguments], capture_output=True, check=True, cwd=ROOT).stdout
+
+
+def write_report(runs, changed=None):
+    # the hashes of two committed files as a signoff run records them, one through a bench's include
+    inputs = {}
+    for recorded, path in (("benches/../ip/coil.spice", "ip/coil.spice"), ("benches/sparam.sp", "benches/sparam.sp")):
+        content = head("show", f"HEAD:{path}")
+        if path == changed:
+            content += b"* changed\n"
+        inputs[recorded] = hashlib.sha256(content).hexdigest()
+    inputs["build/gds/hoatwin_core.gds"] = "0" * 64
+    (runs / "report.json").write_text(json.dumps({"name": "hoatwin", "inputs": inputs}))
+
+
 def write_run(runs, waves):
     write_netlist(runs)
+    write_report(runs)
     for index, corner in enumerate(CORNERS):
         write_power_cycle(runs / "spec" / "power_cycle" / corner, 1 + 0.1 * index)
     write_model_bench(runs, waves)
@@ -177,8 +197,15 @@ def write_run(runs, waves):
     return runs
 
 
+MISMATCH_SUMMARY = ("100 fixed-seed mismatch samples of the sparam and op benches at tt, from `signoff sim "
+                    "signoff/hoatwin.toml sparam op --corner tt --samples 100 -j 4 --out build/mismatch/runs` "
+                    "(exit 0, 587 s) on ip/ and benches/ at commit 0266365 with no local changes in ip/, "
+                    "benches/ or hoatwin/.\n")
+
+
 def write_mismatch(runs, gains=GAINS):
     write_netlist(runs)
+    (runs.parent / "summary.md").write_text(MISMATCH_SUMMARY)
     for sample, (low, high) in enumerate(gains, start=1):
         folder = runs / "spec" / "sparam" / f"tt_sample_{sample}"
         folder.mkdir(parents=True)
@@ -213,7 +240,10 @@ def png_size(path):
 def test_readers_give_known_values(folders):
     run = plots.Source(folders["run"], LIMITS)
     assert run.corners == list(CORNERS)
-    assert run.caption() == f"extracted core (hoatwin_core, extracted by Magic), run {folders['run']}"
+    commit = head("rev-parse", "--short", "HEAD").decode().strip()
+    assert run.caption() == ("extracted core (hoatwin_core, extracted by Magic), "
+                             f"signoff run of signoff/hoatwin.toml at commit {commit}")
+    assert str(folders["run"]) not in run.caption()
 
     networks = plots.read_sparameters(run)
     for network in networks.values():
@@ -227,6 +257,26 @@ def test_readers_give_known_values(folders):
         assert np.allclose(high_frequency, HIGH_GRID)
         assert np.allclose(low_nf, LOW_NF_DB, atol=1e-9)
         assert np.allclose(high_nf, HIGH_NF_DB, atol=1e-9)
+
+
+def test_mismatch_run_named_by_its_command_and_commit(folders):
+    assert plots.Source(folders["mismatch"], LIMITS).origin == (
+        "signoff sim of signoff/hoatwin.toml at commit 0266365")
+
+
+def test_run_of_other_files_than_the_commit_fails(folders):
+    write_report(folders["run"], changed="ip/coil.spice")
+    with pytest.raises(RunError, match="read ip/coil.spice other than at commit"):
+        plots.Source(folders["run"], LIMITS)
+
+
+def test_run_of_unknown_commit_fails(folders):
+    (folders["mismatch"].parent / "summary.md").write_text(MISMATCH_SUMMARY.replace(" with no local", " with local"))
+    with pytest.raises(RunError, match="no clean commit"):
+        plots.Source(folders["mismatch"], LIMITS)
+    (folders["mismatch"].parent / "summary.md").unlink()
+    with pytest.raises(RunError, match="commit is unknown"):
+        plots.Source(folders["mismatch"], LIMITS)
 
 
 def test_mismatch_gains_in_sample_order(folders):
