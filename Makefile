@@ -6,10 +6,11 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS := build/gds/hoatwin_core.gds
 BUFFER_GDS := build/gds/hoatwin_buffer.gds
 ESD_GDS := build/gds/hoatwin_esd.gds
+LEFS := build/lef/hoatwin_core.lef build/lef/hoatwin_buffer.lef build/lef/hoatwin_esd.lef
 ESD_NETLIST := build/esd/hoatwin_esd.spice
 OSDI := build/model/hoatwin_core.osdi
 
-.PHONY: all setup layout layout-png model typical test unit signoff crossings mismatch touchstone linearity hbm wake datasheet clean
+.PHONY: all setup layout layout-png symbols model typical test unit signoff crossings mismatch touchstone linearity hbm wake datasheet clean
 
 all: setup layout model
 
@@ -27,23 +28,27 @@ $(OSDI): model/hoatwin_core.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# the drawn core, output buffer and esd cell, each from its script
-layout: $(GDS) $(BUFFER_GDS) $(ESD_GDS) $(ESD_NETLIST)
+# the drawn core, output buffer and esd cell, each from its script with its lef abstract
+layout: $(GDS) $(BUFFER_GDS) $(ESD_GDS) $(ESD_NETLIST) $(LEFS)
 
-$(GDS): layout/core.py
-	$(KLAYOUT_PYTHON) layout/core.py $@
+$(GDS) build/lef/hoatwin_core.lef &: layout/core.py layout/lef.py
+	$(KLAYOUT_PYTHON) layout/core.py $(GDS)
 
 # the buffer takes its sheet and via figures from layout/core.py
-$(BUFFER_GDS): layout/buffer.py layout/core.py
-	$(KLAYOUT_PYTHON) layout/buffer.py $@
+$(BUFFER_GDS) build/lef/hoatwin_buffer.lef &: layout/buffer.py layout/core.py layout/lef.py
+	$(KLAYOUT_PYTHON) layout/buffer.py $(BUFFER_GDS)
 
-$(ESD_GDS): layout/esd.py layout/core.py
-	$(KLAYOUT_PYTHON) layout/esd.py $@
+$(ESD_GDS) build/lef/hoatwin_esd.lef &: layout/esd.py layout/core.py layout/lef.py
+	$(KLAYOUT_PYTHON) layout/esd.py $(ESD_GDS)
 
 # magic extracts none of the kit's esd diodes, so the cell's netlist takes them from the kit's
 # klayout lvs deck and only the wiring capacitance from magic
 $(ESD_NETLIST): $(ESD_GDS) layout/esd_netlist.py
 	$(KLAYOUT_PYTHON) layout/esd_netlist.py $< $@
+
+# xschem symbols of the drawn cells, committed
+symbols:
+	python3 xschem/symbols.py
 
 # pictures of the drawn cells for the documents, committed
 layout-png: $(GDS) $(BUFFER_GDS)

@@ -838,3 +838,13 @@ en shorted, because that stack now overlapped the en strap of the buffer's
 power-down group. The patch now takes vdd up over the last segment on
 Metal2, and the patched buffer passes DRC and LVS as before.
 
+
+Probe labels at the origin
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The small cell that the LEF writer's tests draw had every pin label at 0,0,
+so the writer found two labels on one TopMetal2 shape. Its labels were placed
+with ``db.DTrans(x, y)`` and whole numbers, which KLayout takes as a rotation
+code and a mirror flag, not as a displacement. The probe now places them with
+``db.DTrans(db.DVector(x, y))``. The cell scripts give integer database units
+to ``db.Trans``, which places their labels where they are drawn.

@@ -586,13 +586,20 @@ def draw(path=GDS):
 
 
 def run_script(argv, draw_cell, default, report):
-    """Command line of every layout script: a GDS path to draw, or --report for the figures alone."""
+    """Command line of every layout script: a GDS path to draw, or --report for the figures alone.
+
+    The cell's LEF abstract goes beside the GDS folder, build/gds/CELL.gds giving build/lef/CELL.lef."""
     if argv == ["--report"]:
         print(report())
         return 0
     path = Path(argv[0]) if argv else default
-    draw_cell(path)
+    layout = draw_cell(path)
     print(f"wrote {path}")
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import lef
+
+    abstract = lef.write(layout, path.parent.parent / "lef" / f"{layout.top_cell().name}.lef")
+    print(f"wrote {abstract}")
     print(report())
     return 0
 
