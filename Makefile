@@ -2,14 +2,17 @@ VENV := build/venv
 BIN := $(abspath $(VENV))/bin
 BENCHES := sparam noise concurrent op mirror_loop model rx_ac rx_passive rx_noise rx_blocker rx_supply standby power_cycle off_state
 CONFIGS := $(wildcard signoff/*.toml)
-KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+# -B keeps the kit's pcell library free of bytecode caches that concurrent builds would write
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3) -B
 GDS := build/gds/hoatwin_core.gds
 BUFFER_GDS := build/gds/hoatwin_buffer.gds
 ESD_GDS := build/gds/hoatwin_esd.gds
+LEFS := build/lef/hoatwin_core.lef build/lef/hoatwin_buffer.lef build/lef/hoatwin_esd.lef
 ESD_NETLIST := build/esd/hoatwin_esd.spice
 OSDI := build/model/hoatwin_core.osdi
+COMPRESSION_BENCHES := compression_2g44_high compression_2g44_low compression_5g25_high compression_5g25_low
 
-.PHONY: all setup layout layout-png model typical test unit signoff crossings mismatch touchstone linearity hbm wake compression datasheet clean
+.PHONY: all setup layout layout-png symbols model typical test unit signoff crossings mismatch touchstone linearity hbm wake compression datasheet clean
 
 all: setup layout model
 
@@ -27,23 +30,27 @@ $(OSDI): model/hoatwin_core.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# the drawn core, output buffer and esd cell, each from its script
-layout: $(GDS) $(BUFFER_GDS) $(ESD_GDS) $(ESD_NETLIST)
+# the drawn core, output buffer and esd cell, each from its script with its lef abstract
+layout: $(GDS) $(BUFFER_GDS) $(ESD_GDS) $(ESD_NETLIST) $(LEFS)
 
-$(GDS): layout/core.py
-	$(KLAYOUT_PYTHON) layout/core.py $@
+$(GDS) build/lef/hoatwin_core.lef &: layout/core.py layout/lef.py
+	$(KLAYOUT_PYTHON) layout/core.py $(GDS)
 
 # the buffer takes its sheet and via figures from layout/core.py
-$(BUFFER_GDS): layout/buffer.py layout/core.py
-	$(KLAYOUT_PYTHON) layout/buffer.py $@
+$(BUFFER_GDS) build/lef/hoatwin_buffer.lef &: layout/buffer.py layout/core.py layout/lef.py
+	$(KLAYOUT_PYTHON) layout/buffer.py $(BUFFER_GDS)
 
-$(ESD_GDS): layout/esd.py layout/core.py
-	$(KLAYOUT_PYTHON) layout/esd.py $@
+$(ESD_GDS) build/lef/hoatwin_esd.lef &: layout/esd.py layout/core.py layout/lef.py
+	$(KLAYOUT_PYTHON) layout/esd.py $(ESD_GDS)
 
 # magic extracts none of the kit's esd diodes, so the cell's netlist takes them from the kit's
 # klayout lvs deck and only the wiring capacitance from magic
 $(ESD_NETLIST): $(ESD_GDS) layout/esd_netlist.py
 	$(KLAYOUT_PYTHON) layout/esd_netlist.py $< $@
+
+# xschem symbols of the drawn cells, committed
+symbols:
+	python3 xschem/symbols.py
 
 # pictures of the drawn cells for the documents, committed
 layout-png: $(GDS) $(BUFFER_GDS)
@@ -96,7 +103,7 @@ wake: setup layout
 # outside ci: one in-band tone stepped from -40 to -5 dBm at 2.44 and 5.25 GHz in both gain modes, at the
 # five corners on the extracted cells, its gains and input 1 dB compression points in build/compression
 compression: setup layout
-	PATH=$(BIN):$$PATH signoff sim benches/compression.toml compression_2g44_high compression_2g44_low compression_5g25_high compression_5g25_low --samples 0 -j 4 --out build/compression/runs
+	PATH=$(BIN):$$PATH signoff sim benches/compression.toml $(COMPRESSION_BENCHES) --samples 0 -j 4 --out build/compression/runs
 	PATH=$(BIN):$$PATH python3 -m hoatwin.compression build/compression/runs build/compression
 
 # datasheet plots in doc/, from build/signoff/hoatwin and the make mismatch and make linearity runs
