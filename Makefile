@@ -10,9 +10,8 @@ ESD_GDS := build/gds/hoatwin_esd.gds
 LEFS := build/lef/hoatwin_core.lef build/lef/hoatwin_buffer.lef build/lef/hoatwin_esd.lef
 ESD_NETLIST := build/esd/hoatwin_esd.spice
 OSDI := build/model/hoatwin_core.osdi
-COMPRESSION_BENCHES := compression_2g44_high compression_2g44_low compression_5g25_high compression_5g25_low
 
-.PHONY: all setup layout layout-png symbols model typical test unit signoff crossings mismatch touchstone linearity hbm wake compression datasheet clean
+.PHONY: all setup layout layout-png symbols model typical test unit signoff crossings mismatch touchstone linearity hbm wake datasheet clean
 
 all: setup layout model
 
@@ -99,12 +98,6 @@ hbm: setup layout
 wake: setup layout
 	PATH=$(BIN):$$PATH signoff sim benches/wake.toml wake_tones --corner tt --samples 0 --out build/wake/runs
 	PATH=$(BIN):$$PATH python3 -m hoatwin.power wake build/wake/runs/spec/wake_tones/tt build/wake
-
-# outside ci: one in-band tone stepped from -40 to -5 dBm at 2.44 and 5.25 GHz in both gain modes, at the
-# five corners on the extracted cells, its gains and input 1 dB compression points in build/compression
-compression: setup layout
-	PATH=$(BIN):$$PATH signoff sim benches/compression.toml $(COMPRESSION_BENCHES) --samples 0 -j 4 --out build/compression/runs
-	PATH=$(BIN):$$PATH python3 -m hoatwin.compression build/compression/runs build/compression
 
 # datasheet plots in doc/, from build/signoff/hoatwin and the make mismatch and make linearity runs
 datasheet: setup

@@ -619,6 +619,29 @@ At 2.44 GHz the optimum source is about 130 to 165 ohm, above the 50 ohm of
 the power match, so NF at 50 ohm lies 0.44 to 0.86 dB above NFmin there, and
 within 0.1 dB of it at 5.25 GHz.
 
+Views for integration
+---------------------
+
+Every drawn cell has a LEF abstract, written by its layout script into
+build/lef/CELL.lef, and an xschem symbol in xschem/. The abstract is CLASS
+BLOCK with the cell's size, each pin on its TopMetal2 shape, and every other
+piece of Metal1 to TopMetal2 as obstruction. signoff's lef check holds it to
+the layout of each cell.
+
+==============  ==============  ===============================================================
+Cell            Size (um)       Pins, in the subcircuit's and the symbol's order
+==============  ==============  ===============================================================
+hoatwin_core    430 x 262       rfin tank gate emit coll notch rfout vdd gnd iref en
+hoatwin_buffer  122 x 125       rfout mixout vdd gnd ibuf en
+hoatwin_esd     32 x 49         rfin vdd gnd
+==============  ==============  ===============================================================
+
+vdd is a POWER pin and gnd a GROUND pin. The core's coil terminals and the
+ESD cell's rfin are INOUT, the core's rfin, iref, ibuf, en and the buffer's
+rfout are inputs, and the core's rfout and mixout are outputs. hoatwin and hoatwin_rx hold the coil
+models and have no symbol, because a chip draws its own coils to the coil
+terminals.
+
 Layout
 ------
 

@@ -164,6 +164,40 @@ crossing runs and the 100-sample mismatch spread are recorded in the design
 notes and the datasheet. What is not met or not built yet is listed in
 signoff/pending, which CI prints.
 
+## Integration views
+
+A chip team places the three drawn cells, hoatwin_core, hoatwin_esd and
+hoatwin_buffer, and draws the five coils itself. `make layout` writes a LEF
+abstract of each cell into build/lef (CLASS BLOCK, every pin on its TopMetal2
+shape at the cell edge, all other metal as obstruction), and signoff's lef
+check holds each abstract to its layout. xschem/ holds a symbol of each cell
+whose pins are the subcircuit's ports in order and the LEF's pins, and
+tests/test_views.py holds the three to each other. hoatwin and hoatwin_rx
+carry lumped coil models and are simulation views only, so they have no
+symbol.
+
+The ESD cell sits on the rfin pad, and the buffer's rfout pin is joined to
+the core's rfout with no wire of its own, because hoatwin_rx counts only the
+buffer's inner traces there. Each coil is drawn between the core pins below,
+with a Q of at least 10 in both bands. The coil value in ip/hoatwin.spice is
+the coil alone. Its instance also carries the two TopMetal2 leads from the
+core pad to the coil and the core's inner trace to the pin (ltrace, rtrace),
+which is already drawn inside the core and must not be drawn again. The drawn
+coil with its leads, measured from pin to pin, must therefore equal the coil
+value plus the inductance of those leads.
+
+| Coil | Between | Coil value | Leads | Inner trace, not to be drawn |
+|---|---|---|---|---|
+| xlg | rfin, tank | 1.316 nH | 100 um by 10 um each | 7.08 pH, 22.0 mohm |
+| xls | tank, gate | 2.30 nH | 100 um by 10 um each | 103 pH, 1.06 ohm |
+| xle | emit, gnd | 0.2156 nH | 60 um by 20 um each | 5.23 pH, 3.27 mohm |
+| xlp | coll, vdd | 1.523 nH | 100 um by 10 um each | 111 pH, 0.445 ohm |
+| xl1 | coll, notch | 3.639 nH | 100 um by 10 um each | none |
+
+The symbols name their cells as primitives, so a chip netlist includes
+ip/hoatwin_core.spice, ip/buffer.spice and ip/esd.spice with the block files
+they call, or the extracted netlists that `signoff extract` writes.
+
 ## Use
 
 The commands below do all the set-up on a fresh machine (a Python virtual
@@ -172,12 +206,13 @@ drawn with the Python that carries the klayout module, $PYTHON_EXE.
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the core, the buffer and the ESD cell into build/gds, and writes the ESD cell's netlist from the kit's KLayout LVS deck and Magic's capacitance into build/esd/hoatwin_esd.spice |
+| `make layout` | draws the core, the buffer and the ESD cell into build/gds with a LEF abstract of each in build/lef, and writes the ESD cell's netlist from the kit's KLayout LVS deck and Magic's capacitance into build/esd/hoatwin_esd.spice |
 | `make model` | compiles model/hoatwin_core.va with OpenVAF into build/model/hoatwin_core.osdi |
 | `make typical` | simulates the IP and the receiver at the typical corner with every bench and prints the figures |
 | `make test` | unit tests, then `signoff run` on every configuration in signoff/ (what CI calls) |
 | `make crossings` | runs outside CI: sparam, noise and op at the crossings of process, passives, supply and temperature, and the S-parameters with the supply fed through 1 nH and 0.2 ohm, into build/crossings/table.md |
 | `make mismatch` | runs outside CI: 100 fixed-seed mismatch samples of sparam and op at tt, into build/mismatch/summary.md |
+| `make symbols` | rewrites the xschem symbols of the drawn cells in xschem/ with xschem/symbols.py |
 | `make layout-png` | redraws doc/layout.png and doc/buffer.png from the GDS with layout/plot.py |
 | `make linearity` | runs outside CI: a two-tone power sweep of the model at each corner, with the parameters of the last sign-off run, into build/linearity/summary.md |
 | `make datasheet` | redraws the plots of doc/datasheet.rst from build/signoff/hoatwin, build/mismatch and build/linearity |
@@ -196,9 +231,10 @@ everything that failed is on the pending list.
 |---|---|
 | ip/ | the SPICE subcircuits |
 | model/ | hoatwin_core.va, the Verilog-A model of the core |
-| layout/ | core.py, buffer.py and esd.py, the scripts that draw the three cells and give their trace and via figures, esd_netlist.py, which writes the ESD cell's netlist, and plot.py, which draws doc/layout.png and doc/buffer.png |
+| layout/ | core.py, buffer.py and esd.py, the scripts that draw the three cells and give their trace and via figures, lef.py, which writes each cell's LEF abstract, esd_netlist.py, which writes the ESD cell's netlist, and plot.py, which draws doc/layout.png and doc/buffer.png |
 | benches/ | ngspice decks: sparam, noise, concurrent, op, mirror_loop, the receiver decks rx_ac, rx_passive, rx_noise, rx_blocker and rx_supply with the bench mixer load mixer_load.spice, buffer_op for the buffer alone, esd_rfin for the ESD cell alone, the power-down decks standby, power_cycle and off_state, the model bench's decks in benches/model/, and the configurations outside CI for the crossings, make touchstone (noise_parameters), make wake (wake_tones) and make hbm (hbm, with the pad cell wrapper pad_clamp.spice) |
 | hoatwin/ | measurement code: rf.py (S-parameters, mu, NF), tones.py (tone gains, supply power), linearity.py (two-tone products, IIP3, the envelope's gain course, the cross-band point), loop.py (mirror loop return ratio), model.py (the model bench: fit, model runs and their comparison with the transistors), receiver.py (receiver gain, isolation, buffer input admittance, blocker and idle figures), power.py (standby current, wake and sleep times, off-state junction margins, the wake's tone gains), noise_parameters.py (two-port noise parameters), crossings.py, mismatch.py and sweeps.py (the runs outside CI), plots.py and touchstone.py (datasheet plots and S-parameter files) |
+| xschem/ | symbols of the three drawn cells and symbols.py, their generator |
 | signoff/ | the four sign-off configurations (the IP and receiver, the core alone, the buffer alone, the ESD cell alone), the locked rows and the pending list |
 | tests/ | unit tests, their decks in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet with its plots, design review, design notes |
