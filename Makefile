@@ -60,7 +60,7 @@ layout-png: $(GDS) $(BUFFER_GDS)
 typical: setup layout model
 	for bench in $(BENCHES); do PATH=$(BIN):$$PATH signoff sim signoff/hoatwin.toml $$bench --corner tt || exit 1; done
 
-unit: setup model
+unit: setup layout model
 	PATH=$(BIN):$$PATH python3 -m pytest -q -rf tests
 
 signoff: setup layout model
