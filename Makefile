@@ -2,7 +2,7 @@ VENV := build/venv
 BIN := $(abspath $(VENV))/bin
 BENCHES := sparam noise concurrent op mirror_loop model rx_ac rx_passive rx_noise rx_blocker rx_supply standby power_cycle off_state
 CONFIGS := $(wildcard signoff/*.toml)
-# -B keeps the kit's pcell library free of bytecode caches that concurrent builds would write
+# -B writes no bytecode caches into the kit's folders
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3) -B
 GDS := build/gds/hoatwin_core.gds
 BUFFER_GDS := build/gds/hoatwin_buffer.gds

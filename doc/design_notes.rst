@@ -848,3 +848,18 @@ with ``db.DTrans(x, y)`` and whole numbers, which KLayout takes as a rotation
 code and a mirror flag, not as a displacement. The probe now places them with
 ``db.DTrans(db.DVector(x, y))``. The cell scripts give integer database units
 to ``db.Trans``, which places their labels where they are drawn.
+
+
+Fault builds that deleted each other's PCell modules
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider switch fault failed to build in a clean-clone CI run while it
+built everywhere else, which signoff counts as no catch. signoff builds the
+faults at the same time, and here the fault's layout/core.py and the buffer
+fault's layout/buffer.py loaded the kit's PCell library together. The library
+writes each preprocessed module to a fixed name in the temporary folder
+(via_stack_code_pre.py, for example), imports it and deletes it, so one
+script deleted a file that the other was about to delete and stopped with
+FileNotFoundError. Each layout script now loads the library through
+load_kit in layout/core.py, which gives the import a temporary folder of its
+own. Nine scripts started together, three of each cell, all drew their cells.

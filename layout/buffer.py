@@ -1,9 +1,8 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import SHEET, THICKNESS, VIA, bar_inductance, draw_mos, draw_segment_column, run_script  # noqa: E402
+from core import SHEET, THICKNESS, VIA, bar_inductance, draw_mos, draw_segment_column, load_kit, run_script  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "hoatwin_buffer.gds"
@@ -147,10 +146,8 @@ def trace_report():
 # drawing
 
 def draw(path=GDS):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-    sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api" / "source" / "python")]
+    load_kit()
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
     layout = db.Layout()
     layout.technology_name = "sg13g2"

@@ -1,6 +1,8 @@
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -173,11 +175,26 @@ def draw_segment_column(tools, x, y0, pitch, count, width, length, kind="rhigh",
     return ys
 
 
-def draw(path=GDS):
+def load_kit():
+    """Registers the kit's PCell library SG13_dev.
+
+    Its import writes preprocessed modules under fixed names into the temporary folder and deletes
+    them again, so two layout scripts started together, as the fault builds are, delete each other's
+    files. Each import therefore gets a folder of its own."""
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
     sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api" / "source" / "python")]
+    private = tempfile.mkdtemp(prefix="hoatwin-pcells-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
+
+
+def draw(path=GDS):
+    load_kit()
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
     layout = db.Layout()
     layout.technology_name = "sg13g2"

@@ -1,9 +1,8 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import SHEET, THICKNESS, bar_inductance, run_script  # noqa: E402
+from core import SHEET, THICKNESS, bar_inductance, load_kit, run_script  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "hoatwin_esd.gds"
@@ -47,10 +46,8 @@ def strap_report():
 
 
 def draw(path=GDS):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-    sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api" / "source" / "python")]
+    load_kit()
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
     layout = db.Layout()
     layout.technology_name = "sg13g2"
