@@ -98,7 +98,9 @@ Performance
 Every figure below and in the sections that follow comes from one run,
 `signoff run signoff/hoatwin.toml` on commit 0266365 on 2026-12-23, in a work
 tree whose cells `make layout` had built from that commit, which ended
-SIGNOFF PASS, unless a section names another run.
+SIGNOFF PASS, unless a section names another run. The CI run of commit
+8290235 on a clean clone gave the same figures, and the plots are drawn from
+that run and from `make mismatch` and `make linearity` on its clone.
 Source E is the extracted cells (capacitance only) with the coils and the
 cells' own traces, and M is the Verilog-A model fitted at the same corner. The
 mismatch rows take 10 fixed-seed samples at tt. Rows marked stretch are
@@ -547,9 +549,10 @@ Mismatch
 --------
 
 `make mismatch` runs 100 fixed-seed mismatch samples of sparam and op at tt on
-the extracted core (seeds 1 to 100, 587 s on four processes beside other runs).
-The table is its run at commit 0266365, with the ESD cell and the power-down
-switches in place.
+the extracted core (seeds 1 to 100, 41 s on four processes with the machine
+otherwise idle, 587 s beside other runs). The table is its run at commit
+0266365, with the ESD cell and the power-down switches in place, and the run
+at commit 8290235 that doc/mismatch.png is drawn from gave the same table.
 
 ====================  =======  ======  ======  ======  =======
 Figure                Nominal  Lowest  Mean    Sigma   Highest

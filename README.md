@@ -85,7 +85,9 @@ path through that clamp and the IP carries none of its own.
 
 The figures below come from `signoff run signoff/hoatwin.toml` on commit
 0266365, in a work tree whose cells `make layout` had built from that commit,
-and agree with doc/datasheet.rst, which gives the same run in full. Rows from
+and agree with doc/datasheet.rst, which gives the same run in full. The CI run
+of commit 8290235 on a clean clone gave every figure of the table to the
+digits shown. Rows from
 the extracted cells (capacitance only, with the coil leads and the RF traces
 from layout/core.py and layout/buffer.py in series, and the ESD cell on the
 netlist that `make layout` writes) are marked E, and rows from the Verilog-A
