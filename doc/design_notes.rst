@@ -863,3 +863,13 @@ script deleted a file that the other was about to delete and stopped with
 FileNotFoundError. Each layout script now loads the library through
 load_kit in layout/core.py, which gives the import a temporary folder of its
 own. Nine scripts started together, three of each cell, all drew their cells.
+
+
+Unit tests ahead of the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clean-clone CI run with the LEF abstracts failed in pytest, because
+`make test` runs the unit tests before signoff, and only the signoff target
+built the layout. The view tests compare each LEF with its symbol and found no
+LEF, which they count as a failure, not a skip. The unit target now builds the
+layout first.

@@ -1,6 +1,7 @@
 import argparse
 import hashlib
 import json
+import posixpath
 import re
 import subprocess
 import sys
@@ -83,14 +84,7 @@ def run_origin(runs):
         head = git("rev-parse", "--short", "HEAD").decode().strip()
         differing = []
         for recorded, digest in sorted(inputs.items()):
-            path = Path(recorded).as_posix()
-            parts = []
-            for part in path.split("/"):
-                if part == "..":
-                    parts.pop()
-                else:
-                    parts.append(part)
-            path = "/".join(parts)
+            path = posixpath.normpath(recorded)
             if path.startswith("build/"):
                 continue
             committed = hashlib.sha256(git("show", f"HEAD:{path}")).hexdigest()
