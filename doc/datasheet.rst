@@ -80,10 +80,21 @@ Operating conditions
 Condition                  Range
 =========================  ===========================================
 supply vdd                 1.71 to 1.89 V
+supply impedance           vdd held at the core's vdd pin, ideal in
+                           every bench
+ground                     the source at rfin, the load at rfout and
+                           the supply decoupling return to gnd at the
+                           core; inductance in a ground return shared
+                           with the source can give the input negative
+                           resistance below the low band
 temperature                -40 to 105 C
 reference current IREF     250 uA, from vdd, off while en is low
 enable en                  vdd for on, gnd for off
 source and load            50 ohm
+RF input while on          not rated; a 2.44 GHz tone of -15 dBm or a
+                           5.25 GHz blocker of -10 dBm takes Q2's peak
+                           VCE past the card's vce_max of 1.6 V at
+                           fast_cold
 process                    tt, and ss and ff with the kit's HBT, rppd
                            and MIM sections at wcs and bcs
 =========================  ===========================================
@@ -591,6 +602,13 @@ tt, supply through 1 nH and 0.2 ohm            18.42       13.34       -18.58   
 
 S21, S11, NF and the notch are in dB and VCE in V. The lowest mu of every
 case is 1.0007 to 1.0010.
+
+With vdd fed through 1 nH and 0.2 ohm, mu stays above 1 at tt but falls below
+1 at fast_cold, where that wiring resonates with Cdec, so the chip must hold
+vdd at the core's pins. The lowest mu with that feed is 0.903 at 0.79 GHz at
+fast_cold and 1.0007 to 1.0011 at the other corners, in one run of
+`signoff sim benches/crossings.toml sparam --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --at lfeed=1n --at rfeed=0.2`
+on the extracted core at commit 53c7c07.
 
 S-parameter files
 -----------------

@@ -255,3 +255,10 @@ eased.
        one core, and the spec step of signoff/hoatwin.toml took 1096 s
        in the run of commit 0266365, beside other runs on the machine. make wake (about 4 minutes at tt) holds both tone gains
        within 0.5 dB of final from about 110 ns after en rises
+   * - I1
+     - At fast_cold, 1 nH in vdd gives mu below 1 and a -15 dBm 2.44 GHz
+       tone takes Q2 past vce_max. Shared ground inductance can give negative
+       input resistance.
+     - medium
+     - Datasheet operating conditions
+     - sparam with the 1 nH feed

@@ -68,8 +68,8 @@ ibuf  --> [tail mirror 1:10] ----------------^
 |---|---|---|
 | rfin | RF input | 50 ohm source, DC at 0 V through Lg and Ls |
 | rfout | RF output | 50 ohm load, DC blocked by Cout |
-| vdd | supply | 1.71 to 1.89 V |
-| gnd | ground | substrate, emitter return and divider return |
+| vdd | supply | 1.71 to 1.89 V, held at the pin (datasheet, section Operating conditions) |
+| gnd | ground | substrate, emitter return, divider return, and the return of the rfin source and the rfout load |
 | iref | bias input | 250 uA, sourced from vdd into the mirror |
 | mixout | RF output of hoatwin_rx | to the mixers' RF inputs, DC blocked by Cmix |
 | ibuf | bias input of hoatwin_rx | 100 uA, sourced from vdd into the buffer's tail mirror |
