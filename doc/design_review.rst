@@ -261,4 +261,4 @@ eased.
        input resistance.
      - medium
      - Datasheet operating conditions
-     - sparam with the 1 nH feed
+     - sparam with the 1 nH feed, supply case only
