@@ -298,7 +298,8 @@ def draw(path=GDS):
     # supply rail along the cdec row, cdec bottom plates on the top ground rail and the left strap
     box("TopMetal2", 0.0, VDD_RAIL[0], WIDTH, VDD_RAIL[1])
     text("TopMetal2", "vdd", WIDTH - 2.0, sum(VDD_RAIL) / 2)
-    for x in (3.4, 62.8):
+    # the two bottom plates 0.6 um apart, the space beside a metal5 line over 10 um wide (M5.f)
+    for x in (3.4, 62.9):
         cdec = mim(SIDE["cdec"], x, CDEC_Y)
         topvia2(cdec[0] + 1.1, cdec[1] + 1.1, cdec[2] - 1.1, VDD_RAIL[1])
 

@@ -239,8 +239,14 @@ def draw(path=GDS):
                       "vt1_columns": vt1[0], "vt1_rows": vt1[1], "vt2_columns": vt2[0], "vt2_rows": vt2[1]}
         place("via_stack", parameters, x, y)
 
-    def topvia2(x1, y1, x2, y2):
-        # 0.9 um vias at 1.96 um pitch, 0.5 um inside the box on both metals
+    def topvia2(x1, y1, x2, y2, plate=None):
+        # 0.9 um vias at 1.96 um pitch, 0.5 um inside the box on both metals; a mim's top plate, where
+        # given, narrows the box to the topmetal1 that the vias land on, its edges taken inwards to the
+        # 10 nm grid that keeps the centred vias on the 5 nm grid
+        if plate is not None:
+            left, bottom, right, top_edge = (round(edge * 1000) for edge in plate)
+            x1, y1 = max(x1, -(-left // 10) / 100), max(y1, -(-bottom // 10) / 100)
+            x2, y2 = min(x2, right // 10 / 100), min(y2, top_edge // 10 / 100)
         columns = int((x2 - x1 - 1.0 + 1.06) // 1.96)
         rows = int((y2 - y1 - 1.0 + 1.06) // 1.96)
         x0 = (x1 + x2) / 2 - (columns * 1.96 - 1.06) / 2
@@ -250,9 +256,12 @@ def draw(path=GDS):
                 box("TopVia2", x0 + 1.96 * column, y0 + 1.96 * row, x0 + 1.96 * column + 0.9, y0 + 1.96 * row + 0.9)
 
     def mim(width, x, y):
-        # the pcell's bounding box starts 0.6 um outside the mim
-        place("cmim", {"w": f"{width}u", "l": f"{width}u"}, x + 0.6, y + 0.6)
-        return x, y, x + width + 1.2, y + width + 1.2
+        # the pcell's bounding box starts 0.6 um outside the mim; the fifth entry is the top plate on
+        # topmetal1, read from the cell because its inset from the mim differs between sizes
+        cell = place("cmim", {"w": f"{width}u", "l": f"{width}u"}, x + 0.6, y + 0.6)
+        plate = cell.dbbox_per_layer(layers["TopMetal1"])
+        return (x, y, x + width + 1.2, y + width + 1.2,
+                (x + 0.6 + plate.left, y + 0.6 + plate.bottom, x + 0.6 + plate.right, y + 0.6 + plate.top))
 
     def segment_row(x0, y, pitch, count, width, length, bottom_pairs, top_pairs, kind="rppd"):
         # equal segments side by side, neighbours joined at their heads on metal1
@@ -440,17 +449,17 @@ def draw(path=GDS):
     # load: cout below the collector bar, cp and c1 above it
     cout = mim(SIDE["cout"], 372.0, 8.0)
     box("TopMetal2", 372.0, 46.0, 418.0, COLL_BAR[1])
-    topvia2(373.0, 46.5, 417.0, 52.5)
+    topvia2(373.0, 46.5, 417.0, 52.5, plate=cout[4])
     box("Metal5", cout[2] - 1.0, 12.0, 424.0, 20.0)
     stack("Metal5", "TopMetal2", 421.5, 16.0, vt1=(2, 2))
     pin("rfout", 420.0, 12.0, WIDTH, 20.0)
 
     cp = mim(SIDE["cp"], 372.0, 78.0)
     box("TopMetal2", 372.0, COLL_BAR[0], 395.0, 84.0)
-    topvia2(373.0, 79.0, 394.0, 84.0)
+    topvia2(373.0, 79.0, 394.0, 84.0, plate=cp[4])
     c1 = mim(SIDE["c1"], 398.0, 78.0)
     pin("notch", 398.0, 84.0, WIDTH, 94.0)
-    topvia2(399.0, 84.0, 419.0, 94.0)
+    topvia2(399.0, 84.0, 419.0, 94.0, plate=c1[4])
     for capacitor in (cp, c1):
         middle = (capacitor[0] + capacitor[2]) / 2
         box("Metal5", middle - 3.5, capacitor[3] - 1.0, middle + 3.5, 107.5)
@@ -547,6 +556,9 @@ def draw(path=GDS):
     box("Metal2", 193.0, divider_bottom["drain"][2] - 0.25, divider_bottom["drain"][1], divider_bottom["drain"][2] + 0.25)
     box("Metal1", divider_bottom["source"][0], divider_bottom["source"][2] - 0.15, 200.95, divider_bottom["source"][2] + 0.15)
     stack("Metal1", "Metal5", 200.6, divider_bottom["source"][2] - 0.2)
+    # its substrate tie right of the source bar, because the nearest other tie is over 20 um away (LU.b)
+    place("ptap1", {"w": "1u", "l": "1u"}, 199.2, 54.4)
+    box("Metal1", 199.28, divider_bottom["source"][2] - 0.15, 200.95, 55.32)
     box("Metal5", 187.0, divider_y - 1.5, 201.0, divider_bottom["source"][2] + 0.15)
     stack("Metal1", "Metal3", *divider_bottom["gate"])
     box("Metal3", divider_bottom["gate"][0] - 0.35, divider_bottom["gate"][1], divider_bottom["gate"][0] + 0.35, 76.3)
